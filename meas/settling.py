@@ -1,0 +1,162 @@
+"""Settling time of the output after a step, to within a band about its final value."""
+
+import argparse
+import sys
+
+import numpy as np
+
+from meas import MeasurementError, locate, spice_number
+from meas.linearity import ordered_ramp, read_ramp
+from meas.waveform import read_wrdata
+
+
+def window(t, start, end=None):
+    """Clip start and end to the record, raising when they lie outside it."""
+    if len(t) < 2:
+        raise MeasurementError("record too short")
+
+    # times read back from a printed record may miss its ends by a rounding
+    slack = 1e-9 * (t[-1] - t[0])
+    if not t[0] - slack <= start <= t[-1] + slack:
+        raise MeasurementError(f"edge at {start:g} s is outside the record")
+    stop = t[-1] if end is None else end
+    if not stop <= t[-1] + slack:
+        raise MeasurementError(f"window end at {stop:g} s is past the record at {t[-1]:g} s")
+    start = min(max(start, t[0]), t[-1])
+    stop = min(stop, t[-1])
+    if not stop > start:
+        raise MeasurementError(f"nothing recorded between the edge at {start:g} s and {stop:g} s")
+    return start, stop
+
+
+def settle_time(t, v, t_edge, final, band, end=None):
+    """Time from t_edge to the last entry of v into final +- band.
+
+    Only the record from t_edge to end (default: its last sample) is
+    looked at. The entry is interpolated between the last sample outside
+    the band and the one after it. A record that never leaves the band
+    settles in 0.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if not band > 0:
+        raise MeasurementError(f"band of {band:g} is not positive")
+    t_edge, stop = window(t, t_edge, end)
+
+    inner = (t > t_edge) & (t < stop)
+    times = np.concatenate(([t_edge], t[inner], [stop]))
+    values = np.concatenate(([np.interp(t_edge, t, v)], v[inner], [np.interp(stop, t, v)]))
+
+    outside = np.abs(values - final) > band
+    if outside[-1]:
+        raise MeasurementError(
+            f"still {values[-1] - final:+.3g} from the final value at {stop:g} s, "
+            f"outside the band of {band:.3g}")
+    if not outside.any():
+        return 0.0
+
+    last = np.nonzero(outside)[0][-1]
+    boundary = final + np.copysign(band, values[last] - final)
+    fraction = (boundary - values[last]) / (values[last + 1] - values[last])
+    return times[last] + fraction * (times[last + 1] - times[last]) - t_edge
+
+
+def final_from_window(t, v, t_edge, window_end, samples=10, band=None):
+    """Mean of the last samples between t_edge and window_end.
+
+    With a band given, those samples must all lie within it of their mean.
+    A window cut short of settling would otherwise pass, because its own
+    tail sets the final value.
+    """
+    t = np.asarray(t, dtype=float)
+    t_edge, window_end = window(t, t_edge, window_end)
+    picked = np.nonzero((t > t_edge) & (t <= window_end))[0]
+    if len(picked) < samples:
+        raise MeasurementError(
+            f"{len(picked)} samples between {t_edge:g} s and {window_end:g} s, "
+            f"{samples} needed for the final value")
+    tail = np.asarray(v, dtype=float)[picked[-samples:]]
+    final = float(np.mean(tail))
+    if band is not None and np.max(np.abs(tail - final)) > band:
+        raise MeasurementError(
+            f"output still moves by {np.ptp(tail):.3g} over the last {samples} samples "
+            f"before {window_end:g} s, more than the band of {band:.3g}")
+    return final
+
+
+def lsb_from_windows(t, v, start0, end0, start255, end255, samples=10):
+    """LSB from the settled levels of code 0 and code 255 in one record."""
+    bottom = final_from_window(t, v, start0, end0, samples)
+    top = final_from_window(t, v, start255, end255, samples)
+    lsb = (top - bottom) / 255
+    if not lsb > 0:
+        raise MeasurementError(
+            f"code 255 settles at {top:.6g}, not above code 0 at {bottom:.6g}")
+    return lsb
+
+
+def settle_worst(times):
+    """Longest of several settling times and the index of its step."""
+    if not len(times):
+        raise MeasurementError("no step to judge")
+    index = int(np.argmax(times))
+    return float(times[index]), index
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m meas.settling")
+    parser.add_argument("wrdata", help="wrdata file whose first vector is the output")
+    parser.add_argument("--edge", type=spice_number, action="append", required=True,
+                        help="time of a step, once for every step")
+    ends = parser.add_mutually_exclusive_group(required=True)
+    ends.add_argument("--window-end", type=spice_number, action="append",
+                      help="end of the step's window, once for every --edge")
+    ends.add_argument("--final-at", type=spice_number, action="append",
+                      help="time whose value is the final one, once for every --edge")
+    parser.add_argument("--band-lsb", type=float, required=True)
+    lsb = parser.add_mutually_exclusive_group(required=True)
+    lsb.add_argument("--lsb", type=spice_number, help="LSB in V")
+    lsb.add_argument("--lsb-from", help="code value file giving the endpoint LSB")
+    lsb.add_argument("--lsb-windows", type=spice_number, nargs=4,
+                     metavar=("START0", "END0", "START255", "END255"),
+                     help="windows settled at codes 0 and 255 in the same record; LSB is their difference over 255")
+    parser.add_argument("--samples", type=int, default=10,
+                        help="samples averaged for the final value before --window-end")
+    parser.add_argument("--name", default="settle_ns")
+    args = parser.parse_args(argv)
+
+    ends = args.window_end or args.final_at
+    if len(ends) != len(args.edge):
+        parser.error(f"{len(args.edge)} --edge but {len(ends)} window ends")
+
+    try:
+        t, vectors = read_wrdata(locate(args.wrdata))
+        out = vectors[0]
+        if args.lsb_from:
+            _, lsb = ordered_ramp(*read_ramp(locate(args.lsb_from)))
+        elif args.lsb_windows:
+            lsb = lsb_from_windows(t, out, *args.lsb_windows, samples=args.samples)
+        else:
+            lsb = args.lsb
+        band = args.band_lsb * lsb
+
+        times = []
+        for edge, end in zip(args.edge, ends):
+            if args.final_at:
+                if not t[0] <= end <= t[-1]:
+                    raise MeasurementError(f"final value at {end:g} s is outside the record")
+                final = float(np.interp(end, t, out))
+            else:
+                final = final_from_window(t, out, edge, end, args.samples, band)
+            times.append(settle_time(t, out, edge, final, band, end=end))
+        longest, _ = settle_worst(times)
+    except (MeasurementError, OSError) as error:
+        print(f"meas.settling: {error}", file=sys.stderr)
+        return 1
+
+    print(f"{args.name} = {longest * 1e9:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
