@@ -1,0 +1,98 @@
+.subckt ramp_bias VDDA VDDD VSS IREF PD VBP VBPC VBPF VBN VBNF VBNC VBNS
+* power-down level shifter, vddd to vdda
+xpd_inp pd_bar_d PD VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u
+xpd_inn pd_bar_d PD VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+* pull-downs win against the cross-coupled pair with vddd 1.08 v and vdda 1.32 v
+xls_na ls_a PD VSS VSS sg13_lv_nmos w=1u l=0.13u
+xls_nb ls_b pd_bar_d VSS VSS sg13_lv_nmos w=1u l=0.13u
+xls_pa ls_a ls_b VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u
+xls_pb ls_b ls_a VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u
+xpd_bufp pd_a ls_a VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+xpd_bufn pd_a ls_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xpdb_bufp pdb_a pd_a VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+xpdb_bufn pdb_a pd_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* reference, two vbns units under their cascode, alive in every mode
+* iref sits one vgs above the unit gate, so cascoded sinks hold their units at the diode's own vds
+xref_cascode IREF IREF ref_gate VSS sg13_lv_nmos w=2u l=1u m=2
+xref ref_gate ref_gate VSS VSS sg13_lv_nmos w=2u l=1u m=2
+xvbns_on ref_gate pdb_a VBNS VSS sg13_lv_nmos w=1u l=0.13u
+xvbns_off VBNS pd_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* array replica at 20 ua, 51 units of the cell source and cascode
+xrep_src rep_s VBP VDDA VDDA sg13_lv_pmos w=0.8u l=2.5u m=51
+xrep_cas VBP VBPC rep_s VDDA sg13_lv_pmos w=0.8u l=0.5u m=51
+xrep_sink rep_d VBNS VSS VSS sg13_lv_nmos w=2u l=1u m=4
+xrep_sink_cascode VBP IREF rep_d VSS sg13_lv_nmos w=2u l=1u m=4
+xvbp_off VBP pdb_a VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+
+* cascode gate, unit source drain held 0.25 v below vdda
+xvbpc_res VDDA vbpc_s VSS rppd w=1u l=96u
+xvbpc_dio VBPC VBPC vbpc_s VDDA sg13_lv_pmos w=0.8u l=0.5u m=26
+xvbpc_sink VBPC VBNS VSS VSS sg13_lv_nmos w=2u l=1u m=2
+xvbpc_off VBPC pdb_a VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+
+* follower current unit, 10 ua
+xvbpf_dio VBPF VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u
+xvbpf_sink vbpf_d VBNS VSS VSS sg13_lv_nmos w=2u l=1u m=2
+xvbpf_sink_cascode VBPF IREF vbpf_d VSS sg13_lv_nmos w=2u l=1u m=2
+xvbpf_off VBPF pdb_a VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+* decoupling, x couples into vbpf through the gate-drain capacitance of ib
+xvbpf_cap VDDA VBPF VDDA VDDA sg13_lv_pmos w=20u l=10u m=3
+
+* m1 replica over an m3 replica near its code-0 density, so the summing node tracks the m3 gate
+xvbn_src VBN VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u
+xvbn_dio VBN VBN vbn_s VSS sg13_lv_nmos w=6u l=0.3u
+xvbn_ref vbn_s vbn_s VSS VSS sg13_lv_nmos w=5u l=0.5u
+xvbn_off VBN pd_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xvbn_cap VSS VBN VSS VSS sg13_lv_nmos w=10u l=10u m=2
+
+* m1 cascode replica, m1 keeps about 0.14 v over the same m3 replica
+xvbnf_src VBNF VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u
+xvbnf_dio VBNF VBNF vbnf_s VSS sg13_lv_nmos w=5.3u l=0.3u
+xvbnf_res vbnf_s vbnf_r VSS rppd w=1u l=47u
+xvbnf_ref vbnf_r vbnf_r VSS VSS sg13_lv_nmos w=5u l=0.5u
+xvbnf_off VBNF pd_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xvbnf_cap VSS VBNF VSS VSS sg13_lv_nmos w=10u l=10u
+
+* m3 cascode replica at 200 ua density over 0.15 v
+xvbnc_src VBNC VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u
+xvbnc_dio VBNC VBNC vbnc_s VSS sg13_lv_nmos w=4u l=0.3u
+xvbnc_res vbnc_s VSS VSS rppd w=1u l=47u
+xvbnc_off VBNC pd_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xvbnc_cap VSS VBNC VSS VSS sg13_lv_nmos w=10u l=10u
+
+* wake pulse, about 100 ns: a ramp from vdda through a 5 ua sink
+xtimer_pre timer pdb_a VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+xtimer_cap VSS timer VSS VSS sg13_lv_nmos w=10u l=10u
+xtimer_sink timer VBNS VSS VSS sg13_lv_nmos w=2u l=1u
+xwake_na wake_b pdb_a VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+xwake_nb wake_b timer VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+xwake_nc wake_b pdb_a wake_m VSS sg13_lv_nmos w=0.5u l=0.13u
+xwake_nd wake_m timer VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xwake_p wake wake_b VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+xwake_n wake wake_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* vbp helper, ten times the replica at its length and density
+xhelp_p VBP help_pg VDDA VDDA sg13_lv_pmos w=0.8u l=2.5u m=510
+xhelp_pn help_pg wake VBP VSS sg13_lv_nmos w=2u l=0.13u
+xhelp_pp help_pg wake_b VBP VDDA sg13_lv_pmos w=2u l=0.13u
+xhelp_pr help_pg wake VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+xhelp_ps help_ps VBNS VSS VSS sg13_lv_nmos w=2u l=1u m=40
+xhelp_pc help_pd IREF help_ps VSS sg13_lv_nmos w=2u l=1u m=40
+xhelp_pw VBP wake help_pd VSS sg13_lv_nmos w=4u l=0.13u
+
+* vbpf helper, ten units
+xhelp_f VBPF help_fg VDDA VDDA sg13_lv_pmos w=16u l=1u m=10
+xhelp_fn help_fg wake VBPF VSS sg13_lv_nmos w=2u l=0.13u
+xhelp_fp help_fg wake_b VBPF VDDA sg13_lv_pmos w=2u l=0.13u
+xhelp_fr help_fg wake VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+xhelp_fs help_fs VBNS VSS VSS sg13_lv_nmos w=2u l=1u m=20
+xhelp_fc help_fd IREF help_fs VSS sg13_lv_nmos w=2u l=1u m=20
+xhelp_fw VBPF wake help_fd VSS sg13_lv_nmos w=4u l=0.13u
+
+* wire estimates
+cw_vbp VBP VDDA 50f
+cw_vbpf VBPF VDDA 50f
+cw_vbns VBNS VSS 50f
+.ends

@@ -1,0 +1,60 @@
+.subckt ramp_cell VDDA VBP VBPC SUM DUMP SW DW units=16
+* unit 0.39 uA, wl 2 um2 for about 1.7 % sigma, vov near 0.15 v
+xsource node_s VBP VDDA VDDA sg13_lv_pmos w=0.8u l=2.5u m={units}
+* long enough for gain, vds near vdsat plus 0.05 v at ss_cold
+xcascode node_c VBPC node_s VDDA sg13_lv_pmos w=0.8u l=0.5u m={units}
+* own n-well on node_c, so no body effect; 4 um per 16 units keeps vsg under 0.56 v at ss_cold
+xsum node_c SW SUM node_c sg13_lv_pmos w={max(0.5, units/4)*1u} l=0.13u
+xdump node_c DW DUMP node_c sg13_lv_pmos w={max(0.5, units/4)*1u} l=0.13u
+.ends
+
+.subckt ramp_fvf VDDA VSS SUM IOUT VBPF VBN VBNF VBNC VBNS GX G3
+* ib 150 ua into m1 plus 10 ua for the level shift
+xib X VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u m=16
+* w/l 200 for gm near 3 ms at 150 ua
+xm1 node_1 VBN SUM VSS sg13_lv_nmos w=90u l=0.3u
+* a lone m1 has an intrinsic gain of only 20 to 30 here, so it is cascoded
+xm1c X VBNF node_1 VSS sg13_lv_nmos w=80u l=0.3u
+
+* level shift, keeps m1 out of triode at ff_hot
+xshift X GX VSS rppd w=1u l=145u
+xbypass X GX cap_cmim w=30u l=30u
+xsink GX VBNS VSS VSS sg13_lv_nmos w=2u l=1u m=2
+
+* dominant pole, about 60 degrees at tt
+xcomp X VSS cap_cmim w=16u l=16u
+
+* m3 sinks ib plus the array current; m5 copies half of it at the same drain voltage
+xm3 node_3 G3 VSS VSS sg13_lv_nmos w=20u l=0.5u m=4
+xm3c SUM VBNC node_3 VSS sg13_lv_nmos w=20u l=0.3u m=4
+xm5 node_5 G3 VSS VSS sg13_lv_nmos w=20u l=0.5u m=2
+xm5c IOUT VBNC node_5 VSS sg13_lv_nmos w=20u l=0.3u m=2
+.ends
+
+.subckt ramp_core VDDA VSS SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SW10 SW11 SW12 SW13 SW14 SW15 SW16 SW17 SW18 DW0 DW1 DW2 DW3 DW4 DW5 DW6 DW7 DW8 DW9 DW10 DW11 DW12 DW13 DW14 DW15 DW16 DW17 DW18 VBP VBPC VBPF VBN VBNF VBNC VBNS SUM IOUT GX G3
+xu0 VDDA VBP VBPC SUM VSS SW0 DW0 ramp_cell units=16
+xu1 VDDA VBP VBPC SUM VSS SW1 DW1 ramp_cell units=16
+xu2 VDDA VBP VBPC SUM VSS SW2 DW2 ramp_cell units=16
+xu3 VDDA VBP VBPC SUM VSS SW3 DW3 ramp_cell units=16
+xu4 VDDA VBP VBPC SUM VSS SW4 DW4 ramp_cell units=16
+xu5 VDDA VBP VBPC SUM VSS SW5 DW5 ramp_cell units=16
+xu6 VDDA VBP VBPC SUM VSS SW6 DW6 ramp_cell units=16
+xu7 VDDA VBP VBPC SUM VSS SW7 DW7 ramp_cell units=16
+xu8 VDDA VBP VBPC SUM VSS SW8 DW8 ramp_cell units=16
+xu9 VDDA VBP VBPC SUM VSS SW9 DW9 ramp_cell units=16
+xu10 VDDA VBP VBPC SUM VSS SW10 DW10 ramp_cell units=16
+xu11 VDDA VBP VBPC SUM VSS SW11 DW11 ramp_cell units=16
+xu12 VDDA VBP VBPC SUM VSS SW12 DW12 ramp_cell units=16
+xu13 VDDA VBP VBPC SUM VSS SW13 DW13 ramp_cell units=16
+xu14 VDDA VBP VBPC SUM VSS SW14 DW14 ramp_cell units=16
+xb1 VDDA VBP VBPC SUM VSS SW15 DW15 ramp_cell units=1
+xb2 VDDA VBP VBPC SUM VSS SW16 DW16 ramp_cell units=2
+xb4 VDDA VBP VBPC SUM VSS SW17 DW17 ramp_cell units=4
+xb8 VDDA VBP VBPC SUM VSS SW18 DW18 ramp_cell units=8
+xbuffer VDDA VSS SUM IOUT VBPF VBN VBNF VBNC VBNS GX G3 ramp_fvf
+
+* wire estimates
+csum SUM VSS 40f
+cvbp VBP VDDA 200f
+cvbpc VBPC VDDA 100f
+.ends
