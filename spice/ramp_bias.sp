@@ -38,20 +38,20 @@ xvbpf_sink vbpf_d VBNS VSS VSS sg13_lv_nmos w=2u l=1u m=2
 xvbpf_sink_cascode VBPF IREF vbpf_d VSS sg13_lv_nmos w=2u l=1u m=2
 xvbpf_off VBPF pdb_a VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 * decoupling, x couples into vbpf through the gate-drain capacitance of ib
-xvbpf_cap VDDA VBPF VDDA VDDA sg13_lv_pmos w=20u l=10u m=3
+xvbpf_cap VDDA VBPF VDDA VDDA sg13_lv_pmos w=20u l=10u m=6
 
 * m1 replica over an m3 replica near its code-0 density, so the summing node tracks the m3 gate
-xvbn_src VBN VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u
-xvbn_dio VBN VBN vbn_s VSS sg13_lv_nmos w=6u l=0.3u
-xvbn_ref vbn_s vbn_s VSS VSS sg13_lv_nmos w=5u l=0.5u
+xvbn_src VBN VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u m=2
+xvbn_dio VBN VBN vbn_s VSS sg13_lv_nmos w=12u l=0.3u
+xvbn_ref vbn_s vbn_s VSS VSS sg13_lv_nmos w=10u l=0.5u
 xvbn_off VBN pd_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xvbn_cap VSS VBN VSS VSS sg13_lv_nmos w=10u l=10u m=2
+xvbn_cap VSS VBN VSS VSS sg13_lv_nmos w=10u l=10u
 
 * m1 cascode replica, m1 keeps about 0.14 v over the same m3 replica
-xvbnf_src VBNF VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u
-xvbnf_dio VBNF VBNF vbnf_s VSS sg13_lv_nmos w=5.3u l=0.3u
-xvbnf_res vbnf_s vbnf_r VSS rppd w=1u l=47u
-xvbnf_ref vbnf_r vbnf_r VSS VSS sg13_lv_nmos w=5u l=0.5u
+xvbnf_src VBNF VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u m=2
+xvbnf_dio VBNF VBNF vbnf_s VSS sg13_lv_nmos w=10.6u l=0.3u
+xvbnf_res vbnf_s vbnf_r VSS rppd w=2u l=47u
+xvbnf_ref vbnf_r vbnf_r VSS VSS sg13_lv_nmos w=10u l=0.5u
 xvbnf_off VBNF pd_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xvbnf_cap VSS VBNF VSS VSS sg13_lv_nmos w=10u l=10u
 
@@ -74,21 +74,26 @@ xwake_p wake wake_b VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 xwake_n wake wake_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * vbp helper, ten times the replica at its length and density
-xhelp_p VBP help_pg VDDA VDDA sg13_lv_pmos w=0.8u l=2.5u m=510
+* its drain meets vbp only through the wake switch, so at the end of the pulse
+* nothing is left to pull vbp while its gate rises
+xhelp_p help_pd help_pg VDDA VDDA sg13_lv_pmos w=0.8u l=2.5u m=510
 xhelp_pn help_pg wake VBP VSS sg13_lv_nmos w=2u l=0.13u
 xhelp_pp help_pg wake_b VBP VDDA sg13_lv_pmos w=2u l=0.13u
-xhelp_pr help_pg wake VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
-xhelp_ps help_ps VBNS VSS VSS sg13_lv_nmos w=2u l=1u m=40
-xhelp_pc help_pd IREF help_ps VSS sg13_lv_nmos w=2u l=1u m=40
+* weak, so the gate switch opens long before the helper gate moves
+xhelp_pr help_pg wake VDDA VDDA sg13_lv_pmos w=0.15u l=2u
+* helper sinks on their own gate line, so the end of the pulse does not kick vbns;
+* uncascoded, so 35 units stand for 40 at the drain voltage of vbp
+xhelp_gate_on ref_gate wake help_gate VSS sg13_lv_nmos w=1u l=0.13u
+xhelp_gate_off help_gate wake_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xhelp_ps help_pd help_gate VSS VSS sg13_lv_nmos w=2u l=1u m=35
 xhelp_pw VBP wake help_pd VSS sg13_lv_nmos w=4u l=0.13u
 
-* vbpf helper, ten units
-xhelp_f VBPF help_fg VDDA VDDA sg13_lv_pmos w=16u l=1u m=10
+* vbpf helper, ten units, wired the same way
+xhelp_f help_fd help_fg VDDA VDDA sg13_lv_pmos w=16u l=1u m=10
 xhelp_fn help_fg wake VBPF VSS sg13_lv_nmos w=2u l=0.13u
 xhelp_fp help_fg wake_b VBPF VDDA sg13_lv_pmos w=2u l=0.13u
-xhelp_fr help_fg wake VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
-xhelp_fs help_fs VBNS VSS VSS sg13_lv_nmos w=2u l=1u m=20
-xhelp_fc help_fd IREF help_fs VSS sg13_lv_nmos w=2u l=1u m=20
+xhelp_fr help_fg wake VDDA VDDA sg13_lv_pmos w=0.15u l=2u
+xhelp_fs help_fd help_gate VSS VSS sg13_lv_nmos w=2u l=1u m=17
 xhelp_fw VBPF wake help_fd VSS sg13_lv_nmos w=4u l=0.13u
 
 * wire estimates

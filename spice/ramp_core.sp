@@ -9,8 +9,8 @@ xdump node_c DW DUMP node_c sg13_lv_pmos w={max(0.5, units/4)*1u} l=0.13u
 .ends
 
 .subckt ramp_fvf VDDA VSS SUM IOUT VBPF VBN VBNF VBNC VBNS GX G3
-* ib 150 ua into m1 plus 10 ua for the level shift
-xib X VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u m=16
+* ib 190 ua into m1 plus 10 ua for the level shift
+xib X VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u m=20
 * w/l 200 for gm near 3 ms at 150 ua
 xm1 node_1 VBN SUM VSS sg13_lv_nmos w=90u l=0.3u
 * a lone m1 has an intrinsic gain of only 20 to 30 here, so it is cascoded

@@ -1,51 +1,51 @@
 .subckt ramp_output VDDA VSS IOUT OUT VBPF VBNS VBNSC BOOST BOOST_GATE PEDESTAL_AMP PEDESTAL_GATE
 
-* mirror input, low-voltage cascode with its gate line on IOUT
+* mirror input, low-voltage cascode with its gate line on iout
 * 5 um fingers keep both mirror devices out of the higher-vth wide-device bin
 xmirror_in drain_in IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.2u m=6
 xcascode_in IOUT cascode_gate drain_in VDDA sg13_lv_pmos w=5u l=0.2u m=8
 
 * mirror output, ratio 4, regulated cascode into the load
 xmirror_out drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.2u m=24
-* bulk on VDDA, a well on drain_out would cost the booster 15 degrees at code 0
+* bulk on vdda, a well on drain_out would cost the booster 15 degrees at code 0
 xcascode_out OUT BOOST_GATE drain_out VDDA sg13_lv_pmos w=5u l=0.13u m=16
 
-* load, 9.5 squares of rppd for 2.5 kohm at tt, bulk on VSS
+* load, 9.5 squares of rppd for 2.5 kohm at tt
 * 2 um wide, so 270 uA stays far below the kit limit of 1.2 mA per um of width
 xload OUT VSS VSS rppd w=2u l=19.08u
 
 * pedestal source
-* 8.5 vbpf units match the buffer's eight (m times sixteen), so a disturbance on
+* 10.75 vbpf units match the buffer's ten (m times twenty), so a disturbance on
 * vbpf moves ib and i_c together; the units run at a held vsd near 0.19 v and
-* give about 7 % less than the bias diode, hence the half unit
-xpedestal pedestal VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u m=8
-xpedestal_half pedestal VBPF VDDA VDDA sg13_lv_pmos w=8u l=1u
+* give about 7 % less than the bias diode, hence the part unit
+xpedestal pedestal VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u m=10
+xpedestal_part pedestal VBPF VDDA VDDA sg13_lv_pmos w=12u l=1u
 * the 10 ua left in the mirror at code 0 come from three vbns units
 xfloor floor_low VBNS VSS VSS sg13_lv_nmos w=2u l=1u m=3
 xfloor_cascode IOUT VBNSC floor_low VSS sg13_lv_nmos w=2u l=1u m=3
 xpedestal_cascode IOUT PEDESTAL_GATE pedestal VDDA sg13_lv_pmos w=5u l=0.2u m=8
 
 * pedestal cascode regulation, holds the unit drains at bias_pc plus one vsg
-* IOUT runs within 0.3 v of VDDA at ff_hot code 0, so the cascode there sits in
-* triode and only this loop keeps the pedestal current flat.
+* iout runs within 0.3 v of vdda at ff_hot code 0, where a plain cascode would
+* sit in triode
 xpedestal_sense sense bias_pc pedestal VDDA sg13_lv_pmos w=2u l=0.5u
 xsense_diode sense sense VSS VSS sg13_lv_nmos w=0.5u l=1u
 xsense_amp PEDESTAL_AMP sense VSS VSS sg13_lv_nmos w=0.5u l=1u
 xsense_load PEDESTAL_AMP bias_p VDDA VDDA sg13_lv_pmos w=1u l=0.5u m=2
-* returns the sense current and the level shift current, so IOUT sees 6.5 units net
+* returns the sense and level shift currents
 xreturn pedestal bias_p VDDA VDDA sg13_lv_pmos w=1u l=0.5u m=4
 
-* input cascode gate, 0.18 v below IOUT
-* A fixed gate would squeeze drain_in at code 255 or the cascode at code 0 at
-* ff_hot, so the gate follows IOUT and drain_in gains vsd with current.
+* input cascode gate, 0.18 v below iout
+* a fixed gate would squeeze drain_in at code 255 or the cascode at code 0 at
+* ff_hot, so the gate follows iout
 xshift IOUT cascode_gate VSS rppd w=0.5u l=140u
 xshift_bypass IOUT cascode_gate cap_cmim w=7u l=7u
 xshift_sink cascode_gate VBNS shift_mid VSS sg13_lv_nmos w=2u l=1u
 xshift_sink_low shift_mid VBNS VSS VSS sg13_lv_nmos w=2u l=1u
 
-* pmos bias, two series units give half the VBNS unit current
-* Short, narrow devices hang on bias_p and bias_pc, so the sinks recharge them
-* within about 15 ns after power-down, when they have floated up near VDDA.
+* pmos bias, two series units give half the vbns unit current
+* small devices on bias_p and bias_pc, so they recharge within about 15 ns
+* after power-down
 xbias_p_sink bias_p VBNS bias_p_mid VSS sg13_lv_nmos w=2u l=1u
 xbias_p_sink_low bias_p_mid VBNS VSS VSS sg13_lv_nmos w=2u l=1u
 xbias_p_diode bias_p bias_p VDDA VDDA sg13_lv_pmos w=1u l=0.5u m=2
@@ -55,9 +55,8 @@ xbias_pc_top bias_pc_top bias_pc VDDA VDDA sg13_lv_pmos w=0.5u l=1u
 xbias_pc_diode bias_pc bias_pc bias_pc_top VDDA sg13_lv_pmos w=2u l=0.5u m=2
 
 * booster, nmos pair folded into pmos cascodes
-* The inputs sit near VDDA - 0.2 v while boost must reach 0.35 v at ss_hot,
-* below any nmos pair tail, so the pair is folded and boost is taken from a
-* cascoded nmos mirror.
+* the inputs sit near vdda - 0.2 v while boost must reach 0.35 v at ss_hot,
+* below any nmos pair tail, so the pair is folded into a cascoded nmos mirror
 xtail tail VBNS tail_mid VSS sg13_lv_nmos w=2u l=1u m=2
 xtail_low tail_mid VBNS VSS VSS sg13_lv_nmos w=2u l=1u m=2
 xpair_in fold_in drain_in tail VSS sg13_lv_nmos w=4u l=0.5u

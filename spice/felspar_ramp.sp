@@ -1,0 +1,67 @@
+.subckt felspar_ramp VDDA VDDD VSS IREF PD RST_N CLK CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 OUT
+
+* retiming register and decoder, run in icarus
+* each deck copies build/rtl/ramp_logic.vvp into its run folder; in[9] is rst_n and out[18] is seg18
+.model logic_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p)
+.model logic_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} input_load=1f t_rise=100p t_fall=100p)
+.model ramp_logic d_cosim simulation="ivlng" sim_args=["ramp_logic.vvp"]
+alogic_in [RST_N CLK CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0] [rst_n_d clk_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] logic_in
+alogic [rst_n_d clk_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] [seg18_d seg17_d seg16_d seg15_d seg14_d seg13_d seg12_d seg11_d seg10_d seg9_d seg8_d seg7_d seg6_d seg5_d seg4_d seg3_d seg2_d seg1_d seg0_d] ramp_logic
+alogic_out [seg18_d seg17_d seg16_d seg15_d seg14_d seg13_d seg12_d seg11_d seg10_d seg9_d seg8_d seg7_d seg6_d seg5_d seg4_d seg3_d seg2_d seg1_d seg0_d] [seg18_a seg17_a seg16_a seg15_a seg14_a seg13_a seg12_a seg11_a seg10_a seg9_a seg8_a seg7_a seg6_a seg5_a seg4_a seg3_a seg2_a seg1_a seg0_a] logic_out
+
+* segment lines leave the logic through kit buffers
+xline0 SEG0 seg0_a VDDD VSS sg13g2_buf_2
+xline1 SEG1 seg1_a VDDD VSS sg13g2_buf_2
+xline2 SEG2 seg2_a VDDD VSS sg13g2_buf_2
+xline3 SEG3 seg3_a VDDD VSS sg13g2_buf_2
+xline4 SEG4 seg4_a VDDD VSS sg13g2_buf_2
+xline5 SEG5 seg5_a VDDD VSS sg13g2_buf_2
+xline6 SEG6 seg6_a VDDD VSS sg13g2_buf_2
+xline7 SEG7 seg7_a VDDD VSS sg13g2_buf_2
+xline8 SEG8 seg8_a VDDD VSS sg13g2_buf_2
+xline9 SEG9 seg9_a VDDD VSS sg13g2_buf_2
+xline10 SEG10 seg10_a VDDD VSS sg13g2_buf_2
+xline11 SEG11 seg11_a VDDD VSS sg13g2_buf_2
+xline12 SEG12 seg12_a VDDD VSS sg13g2_buf_2
+xline13 SEG13 seg13_a VDDD VSS sg13g2_buf_2
+xline14 SEG14 seg14_a VDDD VSS sg13g2_buf_2
+xline15 SEG15 seg15_a VDDD VSS sg13g2_buf_2
+xline16 SEG16 seg16_a VDDD VSS sg13g2_buf_2
+xline17 SEG17 seg17_a VDDD VSS sg13g2_buf_2
+xline18 SEG18 seg18_a VDDD VSS sg13g2_buf_2
+
+* clock tree to the drivers, ten and nine loads
+xclock_root clock CLK VDDD VSS sg13g2_buf_2
+xclock_a clock_a clock VDDD VSS sg13g2_buf_2
+xclock_b clock_b clock VDDD VSS sg13g2_buf_2
+
+* latch drivers
+xdriver0 VDDD VSS clock_a SEG0 SW0 DW0 ramp_driver
+xdriver1 VDDD VSS clock_a SEG1 SW1 DW1 ramp_driver
+xdriver2 VDDD VSS clock_a SEG2 SW2 DW2 ramp_driver
+xdriver3 VDDD VSS clock_a SEG3 SW3 DW3 ramp_driver
+xdriver4 VDDD VSS clock_a SEG4 SW4 DW4 ramp_driver
+xdriver5 VDDD VSS clock_a SEG5 SW5 DW5 ramp_driver
+xdriver6 VDDD VSS clock_a SEG6 SW6 DW6 ramp_driver
+xdriver7 VDDD VSS clock_a SEG7 SW7 DW7 ramp_driver
+xdriver8 VDDD VSS clock_a SEG8 SW8 DW8 ramp_driver
+xdriver9 VDDD VSS clock_a SEG9 SW9 DW9 ramp_driver
+xdriver10 VDDD VSS clock_b SEG10 SW10 DW10 ramp_driver
+xdriver11 VDDD VSS clock_b SEG11 SW11 DW11 ramp_driver
+xdriver12 VDDD VSS clock_b SEG12 SW12 DW12 ramp_driver
+xdriver13 VDDD VSS clock_b SEG13 SW13 DW13 ramp_driver
+xdriver14 VDDD VSS clock_b SEG14 SW14 DW14 ramp_driver
+xdriver15 VDDD VSS clock_b SEG15 SW15 DW15 ramp_driver
+xdriver16 VDDD VSS clock_b SEG16 SW16 DW16 ramp_driver
+xdriver17 VDDD VSS clock_b SEG17 SW17 DW17 ramp_driver
+xdriver18 VDDD VSS clock_b SEG18 SW18 DW18 ramp_driver
+
+* analog path; the local loops are closed here
+xbias VDDA VDDD VSS IREF PD VBP VBPC VBPF VBN VBNF VBNC VBNS ramp_bias
+xcore VDDA VSS SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SW10 SW11 SW12 SW13 SW14 SW15 SW16 SW17 SW18 DW0 DW1 DW2 DW3 DW4 DW5 DW6 DW7 DW8 DW9 DW10 DW11 DW12 DW13 DW14 DW15 DW16 DW17 DW18 VBP VBPC VBPF VBN VBNF VBNC VBNS SUM IOUT G3 G3 ramp_core
+xoutput VDDA VSS IOUT OUT VBPF VBNS IREF BOOST BOOST PEDESTAL PEDESTAL ramp_output
+
+* wire estimates
+cw_out OUT VSS 20f
+cw_iout IOUT VSS 20f
+.ends
