@@ -1,7 +1,8 @@
 """INL and DNL of the 256-code ramp by the endpoint fit."""
 
 # a ramp file has one "code value" pair a line. a path file has one
-# "code iout out" line at each of the codes 0, 64, 128, 192 and 255. a segment file has one
+# "code iout out" line at each of the codes 0, 64, 128, 192 and 255; its
+# iout column is kept for reading and only out is used. a segment file has one
 # "name value" line (or "name = value", as ngspice print writes it) for each
 # of seg0 to seg18, seg0..seg14 being the unary cells of 16 units and
 # seg15..seg18 the binary ones of 1, 2, 4 and 8, plus an optional offset
@@ -199,16 +200,20 @@ def read_path(path):
     return sink, level
 
 
-def through_path(currents, sink, level):
-    """Output of every code: the path's transfer, the polynomial through its points."""
-    reach = 1e-3 * (sink[-1] - sink[0])
-    if currents.min() < sink[0] - reach or currents.max() > sink[-1] + reach:
-        raise MeasurementError(
-            "segment currents leave the range of the path file "
-            f"({currents.min():.6g}..{currents.max():.6g} against {sink[0]:.6g}..{sink[-1]:.6g})")
-    scale = (sink - sink[0]) / (sink[-1] - sink[0])
-    shape = np.polyfit(scale, level, len(sink) - 1)
-    return np.polyval(shape, (currents - sink[0]) / (sink[-1] - sink[0]))
+def through_path(currents, level):
+    """Output of every code from its summed segment current.
+
+    The path's transfer is taken against the summed segment currents at the
+    path codes, so a summing-node current that departs from the sum of the
+    cells (a copy that bends with code) appears in the output as it does on
+    the transistors. Between the points it is the polynomial through them.
+    """
+    anchors = currents[PATH_CODES]
+    if not np.all(np.diff(anchors) > 0):
+        raise MeasurementError("summed segment currents do not rise over the path codes")
+    scale = (currents - anchors[0]) / (anchors[-1] - anchors[0])
+    shape = np.polyfit((anchors - anchors[0]) / (anchors[-1] - anchors[0]), level, len(anchors) - 1)
+    return np.polyval(shape, scale)
 
 
 def read_sweep(path):
@@ -255,7 +260,8 @@ def main(argv=None):
             values = transfer_from_segments(*read_segments(path))
             codes = np.arange(CODES)
             if args.path:
-                values = through_path(values, *read_path(locate(args.path)))
+                _, level = read_path(locate(args.path))
+                values = through_path(values, level)
         elif args.command == "sweep":
             codes, values = read_sweep(path)
         else:

@@ -1,4 +1,4 @@
-.subckt ramp_bias VDDA VDDD VSS IREF PD VBP VBPC VBPF VBN VBNF VBNC VBNS
+.subckt ramp_bias VDDA VDDD VSS IREF PD VBP VBPC VBPF VBN VBNF VBNC VBNK VBNS
 * power-down level shifter, vddd to vdda
 xpd_inp pd_bar_d PD VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u
 xpd_inn pd_bar_d PD VSS VSS sg13_lv_nmos w=0.4u l=0.13u
@@ -54,6 +54,14 @@ xvbnf_res vbnf_s vbnf_r VSS rppd w=2u l=47u
 xvbnf_ref vbnf_r vbnf_r VSS VSS sg13_lv_nmos w=10u l=0.5u
 xvbnf_off VBNF pd_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xvbnf_cap VSS VBNF VSS VSS sg13_lv_nmos w=10u l=10u
+
+* the same level for the second cascode of m5, on its own line, so the m5
+* signal does not reach the m1 gate
+xvbnk_src VBNK VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u
+xvbnk_dio VBNK VBNK vbnk_s VSS sg13_lv_nmos w=6u l=0.3u
+xvbnk_ref vbnk_s vbnk_s VSS VSS sg13_lv_nmos w=7u l=0.5u
+xvbnk_off VBNK pd_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xvbnk_cap VSS VBNK VSS VSS sg13_lv_nmos w=10u l=5u
 
 * m3 cascode replica at 200 ua density over 0.15 v
 xvbnc_src VBNC VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u

@@ -8,7 +8,7 @@ xsum node_c SW SUM node_c sg13_lv_pmos w={max(0.5, units/4)*1u} l=0.13u
 xdump node_c DW DUMP node_c sg13_lv_pmos w={max(0.5, units/4)*1u} l=0.13u
 .ends
 
-.subckt ramp_fvf VDDA VSS SUM IOUT VBPF VBN VBNF VBNC VBNS GX G3
+.subckt ramp_fvf VDDA VSS SUM IOUT VBPF VBN VBNF VBNC VBNK VBNS GX G3
 * ib 190 ua into m1 plus 10 ua for the level shift
 xib X VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u m=20
 * w/l 200 for gm near 3 ms at 150 ua
@@ -28,10 +28,12 @@ xcomp X VSS cap_cmim w=16u l=16u
 xm3 node_3 G3 VSS VSS sg13_lv_nmos w=20u l=0.5u m=4
 xm3c SUM VBNC node_3 VSS sg13_lv_nmos w=20u l=0.3u m=4
 xm5 node_5 G3 VSS VSS sg13_lv_nmos w=20u l=0.5u m=2
-xm5c IOUT VBNC node_5 VSS sg13_lv_nmos w=20u l=0.3u m=2
+xm5c node_5c VBNC node_5 VSS sg13_lv_nmos w=20u l=0.3u m=2
+* a second cascode, at the summing node level, so node_5 sees what node_3 sees
+xm5cc IOUT VBNK node_5c VSS sg13_lv_nmos w=60u l=0.3u
 .ends
 
-.subckt ramp_core VDDA VSS SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SW10 SW11 SW12 SW13 SW14 SW15 SW16 SW17 SW18 DW0 DW1 DW2 DW3 DW4 DW5 DW6 DW7 DW8 DW9 DW10 DW11 DW12 DW13 DW14 DW15 DW16 DW17 DW18 VBP VBPC VBPF VBN VBNF VBNC VBNS SUM IOUT GX G3
+.subckt ramp_core VDDA VSS SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SW10 SW11 SW12 SW13 SW14 SW15 SW16 SW17 SW18 DW0 DW1 DW2 DW3 DW4 DW5 DW6 DW7 DW8 DW9 DW10 DW11 DW12 DW13 DW14 DW15 DW16 DW17 DW18 VBP VBPC VBPF VBN VBNF VBNC VBNK VBNS SUM IOUT GX G3
 xu0 VDDA VBP VBPC SUM VSS SW0 DW0 ramp_cell units=16
 xu1 VDDA VBP VBPC SUM VSS SW1 DW1 ramp_cell units=16
 xu2 VDDA VBP VBPC SUM VSS SW2 DW2 ramp_cell units=16
@@ -51,7 +53,7 @@ xb1 VDDA VBP VBPC SUM VSS SW15 DW15 ramp_cell units=1
 xb2 VDDA VBP VBPC SUM VSS SW16 DW16 ramp_cell units=2
 xb4 VDDA VBP VBPC SUM VSS SW17 DW17 ramp_cell units=4
 xb8 VDDA VBP VBPC SUM VSS SW18 DW18 ramp_cell units=8
-xbuffer VDDA VSS SUM IOUT VBPF VBN VBNF VBNC VBNS GX G3 ramp_fvf
+xbuffer VDDA VSS SUM IOUT VBPF VBN VBNF VBNC VBNK VBNS GX G3 ramp_fvf
 
 * wire estimates
 csum SUM VSS 40f

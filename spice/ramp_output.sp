@@ -2,11 +2,41 @@
 
 * mirror input, low-voltage cascode with its gate line on iout
 * 5 um fingers keep both mirror devices out of the higher-vth wide-device bin
-xmirror_in drain_in IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.2u m=6
+* one instance a finger, since each finger draws its own length and at 0.2 um
+* that draw, not the threshold, sets the mirror's bow
+xmirror_in1 drain_in IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.2u
+xmirror_in2 drain_in IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.2u
+xmirror_in3 drain_in IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.2u
+xmirror_in4 drain_in IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.2u
+xmirror_in5 drain_in IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.2u
+xmirror_in6 drain_in IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.2u
 xcascode_in IOUT cascode_gate drain_in VDDA sg13_lv_pmos w=5u l=0.2u m=8
 
 * mirror output, ratio 4, regulated cascode into the load
-xmirror_out drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.2u m=24
+xmirror_out1 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.2u
+xmirror_out2 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.2u
+xmirror_out3 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.2u
+xmirror_out4 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.2u
+xmirror_out5 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.2u
+xmirror_out6 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.2u
+xmirror_out7 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.2u
+xmirror_out8 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.2u
+xmirror_out9 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.2u
+xmirror_out10 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.2u
+xmirror_out11 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.2u
+xmirror_out12 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.2u
+xmirror_out13 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.2u
+xmirror_out14 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.2u
+xmirror_out15 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.2u
+xmirror_out16 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.2u
+xmirror_out17 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.2u
+xmirror_out18 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.2u
+xmirror_out19 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.2u
+xmirror_out20 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.2u
+xmirror_out21 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.2u
+xmirror_out22 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.2u
+xmirror_out23 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.2u
+xmirror_out24 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.2u
 * bulk on vdda, a well on drain_out would cost the booster 15 degrees at code 0
 xcascode_out OUT BOOST_GATE drain_out VDDA sg13_lv_pmos w=5u l=0.13u m=16
 

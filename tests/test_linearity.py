@@ -216,6 +216,14 @@ def test_segments_through_a_bowed_path(cases, capsys):
     assert capsys.readouterr().out == "inl_lsb = 0.6\ndnl_lsb = 0.009375\n"
 
 
+def test_path_is_taken_by_code_not_by_its_current_column(cases, capsys):
+    arguments = ["segments", str(cases / "segments_even.txt"), "--path"]
+    assert main(arguments + [str(cases / "path_bow.txt")]) == 0
+    assert main(arguments + [str(cases / "path_other_iout.txt")]) == 0
+    bow, other = capsys.readouterr().out.split("inl_lsb")[1:]
+    assert bow == other
+
+
 def test_path_bow_sign(cases, tmp_path):
     table = tmp_path / "table.txt"
     assert main(["segments", str(cases / "segments_even.txt"),

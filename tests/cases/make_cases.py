@@ -94,6 +94,7 @@ def path_cases():
         "path_bow.txt": path_text(rows),
         "path_missing.txt": path_text(rows[:2] + rows[3:]),
         "path_falling.txt": path_text(falling),
+        "path_other_iout.txt": path_text([(code, 2 * sink + 1e-6, level) for code, sink, level in rows]),
     }
 
 

@@ -1,0 +1,50 @@
+sleep: analog supply current in power-down with the logic held in reset
+.include $ROOT/benches/supplies.inc
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/spice/felspar_ramp.sp
+.csparam vdda={vdd}
+.csparam vddd={vddd}
+
+* 20 MHz clock, falling edges on multiples of 50 ns
+vclock clock_source 0 pulse(0 {vddd} 25n 100p 100p 24.9n 50n)
+xclock CLK clock_source VDDD 0 sg13g2_buf_2
+
+* power-down and reset held, the clock running
+vpd pd_source 0 {vddd}
+xpd PD pd_source VDDD 0 sg13g2_buf_1
+vreset reset_source 0 0
+xreset RST_N reset_source VDDD 0 sg13g2_buf_1
+vcode0 code0_source 0 0
+xcode0 CODE0 code0_source VDDD 0 sg13g2_buf_1
+vcode1 code1_source 0 {vddd}
+xcode1 CODE1 code1_source VDDD 0 sg13g2_buf_1
+vcode2 code2_source 0 0
+xcode2 CODE2 code2_source VDDD 0 sg13g2_buf_1
+vcode3 code3_source 0 {vddd}
+xcode3 CODE3 code3_source VDDD 0 sg13g2_buf_1
+vcode4 code4_source 0 0
+xcode4 CODE4 code4_source VDDD 0 sg13g2_buf_1
+vcode5 code5_source 0 {vddd}
+xcode5 CODE5 code5_source VDDD 0 sg13g2_buf_1
+vcode6 code6_source 0 0
+xcode6 CODE6 code6_source VDDD 0 sg13g2_buf_1
+vcode7 code7_source 0 {vddd}
+xcode7 CODE7 code7_source VDDD 0 sg13g2_buf_1
+
+xdut VDDA VDDD 0 IREF PD RST_N CLK CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 OUT felspar_ramp
+cload OUT 0 1p
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save i(vdda) v(OUT)
+shell cp $ROOT/build/rtl/ramp_logic.vvp .
+tran 1n 1000n 0 10n
+meas tran analog avg i(vdda) from=800n to=1000n
+meas tran out_level avg v(OUT) from=800n to=1000n
+let ivdda = -analog*1e6
+let out_mv = out_level*1e3
+echo "ivdda_ua = $&ivdda"
+echo "out_sleep_mv = $&out_mv"
+.endc
+.end

@@ -1,0 +1,48 @@
+wake: power-down released at mid-scale, the output against its value 2 us later
+.include $ROOT/benches/supplies.inc
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/spice/felspar_ramp.sp
+.csparam vdda={vdd}
+.csparam vddd={vddd}
+
+* 20 MHz clock, falling edges on multiples of 50 ns
+vclock clock_source 0 pulse(0 {vddd} 25n 100p 100p 24.9n 50n)
+xclock CLK clock_source VDDD 0 sg13g2_buf_2
+
+* power-down and reset released together at 200 ns
+vpd pd_source 0 pwl(0 {vddd} 200n {vddd} 200.1n 0)
+xpd PD pd_source VDDD 0 sg13g2_buf_1
+vreset reset_source 0 pwl(0 0 200n 0 200.1n {vddd})
+xreset RST_N reset_source VDDD 0 sg13g2_buf_1
+
+* code 128 throughout, then code 0 from 2300 ns and 255 from 2600 ns for the LSB
+vcode0 code0_source 0 pwl(0 0 2600n 0 2600.1n {vddd})
+xcode0 CODE0 code0_source VDDD 0 sg13g2_buf_1
+vcode1 code1_source 0 pwl(0 0 2600n 0 2600.1n {vddd})
+xcode1 CODE1 code1_source VDDD 0 sg13g2_buf_1
+vcode2 code2_source 0 pwl(0 0 2600n 0 2600.1n {vddd})
+xcode2 CODE2 code2_source VDDD 0 sg13g2_buf_1
+vcode3 code3_source 0 pwl(0 0 2600n 0 2600.1n {vddd})
+xcode3 CODE3 code3_source VDDD 0 sg13g2_buf_1
+vcode4 code4_source 0 pwl(0 0 2600n 0 2600.1n {vddd})
+xcode4 CODE4 code4_source VDDD 0 sg13g2_buf_1
+vcode5 code5_source 0 pwl(0 0 2600n 0 2600.1n {vddd})
+xcode5 CODE5 code5_source VDDD 0 sg13g2_buf_1
+vcode6 code6_source 0 pwl(0 0 2600n 0 2600.1n {vddd})
+xcode6 CODE6 code6_source VDDD 0 sg13g2_buf_1
+vcode7 code7_source 0 pwl(0 {vddd} 2300n {vddd} 2300.1n 0 2600n 0 2600.1n {vddd})
+xcode7 CODE7 code7_source VDDD 0 sg13g2_buf_1
+
+xdut VDDA VDDD 0 IREF PD RST_N CLK CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 OUT felspar_ramp
+cload OUT 0 1p
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save v(OUT)
+shell cp $ROOT/build/rtl/ramp_logic.vvp .
+tran 0.1n 2900n 0 2n
+linearize v(OUT)
+wrdata wake.txt v(OUT)
+.endc
+.end
