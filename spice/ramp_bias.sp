@@ -1,4 +1,4 @@
-.subckt ramp_bias VDDA VDDD VSS IREF PD VBP VBPC VBPF VBN VBNF VBNC VBNK VBNS
+.subckt ramp_bias VDDA VDDD VSS IREF PD VBP VBPC VBPF VBN VBNF VBNC VBNK VBNS PDB_A
 * power-down level shifter, vddd to vdda
 xpd_inp pd_bar_d PD VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u
 xpd_inn pd_bar_d PD VSS VSS sg13_lv_nmos w=0.4u l=0.13u
@@ -9,14 +9,14 @@ xls_pa ls_a ls_b VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u
 xls_pb ls_b ls_a VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u
 xpd_bufp pd_a ls_a VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 xpd_bufn pd_a ls_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xpdb_bufp pdb_a pd_a VDDA VDDA sg13_lv_pmos w=1u l=0.13u
-xpdb_bufn pdb_a pd_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xpdb_bufp PDB_A pd_a VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+xpdb_bufn PDB_A pd_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * reference, two vbns units under their cascode, alive in every mode
 * iref sits one vgs above the unit gate, so cascoded sinks hold their units at the diode's own vds
 xref_cascode IREF IREF ref_gate VSS sg13_lv_nmos w=2u l=1u m=2
 xref ref_gate ref_gate VSS VSS sg13_lv_nmos w=2u l=1u m=2
-xvbns_on ref_gate pdb_a VBNS VSS sg13_lv_nmos w=1u l=0.13u
+xvbns_on ref_gate PDB_A VBNS VSS sg13_lv_nmos w=1u l=0.13u
 xvbns_off VBNS pd_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * array replica at 20 ua, 51 units of the cell source and cascode
@@ -24,19 +24,19 @@ xrep_src rep_s VBP VDDA VDDA sg13_lv_pmos w=0.8u l=2.5u m=51
 xrep_cas VBP VBPC rep_s VDDA sg13_lv_pmos w=0.8u l=0.5u m=51
 xrep_sink rep_d VBNS VSS VSS sg13_lv_nmos w=2u l=1u m=4
 xrep_sink_cascode VBP IREF rep_d VSS sg13_lv_nmos w=2u l=1u m=4
-xvbp_off VBP pdb_a VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+xvbp_off VBP PDB_A VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 
 * cascode gate, unit source drain held 0.25 v below vdda
 xvbpc_res VDDA vbpc_s VSS rppd w=1u l=96u
 xvbpc_dio VBPC VBPC vbpc_s VDDA sg13_lv_pmos w=0.8u l=0.5u m=26
 xvbpc_sink VBPC VBNS VSS VSS sg13_lv_nmos w=2u l=1u m=2
-xvbpc_off VBPC pdb_a VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+xvbpc_off VBPC PDB_A VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 
 * follower current unit, 10 ua
 xvbpf_dio VBPF VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u
 xvbpf_sink vbpf_d VBNS VSS VSS sg13_lv_nmos w=2u l=1u m=2
 xvbpf_sink_cascode VBPF IREF vbpf_d VSS sg13_lv_nmos w=2u l=1u m=2
-xvbpf_off VBPF pdb_a VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+xvbpf_off VBPF PDB_A VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 * decoupling, x couples into vbpf through the gate-drain capacitance of ib
 xvbpf_cap VDDA VBPF VDDA VDDA sg13_lv_pmos w=20u l=10u m=6
 
@@ -71,12 +71,12 @@ xvbnc_off VBNC pd_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xvbnc_cap VSS VBNC VSS VSS sg13_lv_nmos w=10u l=10u
 
 * wake pulse, about 100 ns: a ramp from vdda through a 5 ua sink
-xtimer_pre timer pdb_a VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+xtimer_pre timer PDB_A VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 xtimer_cap VSS timer VSS VSS sg13_lv_nmos w=10u l=10u
 xtimer_sink timer VBNS VSS VSS sg13_lv_nmos w=2u l=1u
-xwake_na wake_b pdb_a VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+xwake_na wake_b PDB_A VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 xwake_nb wake_b timer VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
-xwake_nc wake_b pdb_a wake_m VSS sg13_lv_nmos w=0.5u l=0.13u
+xwake_nc wake_b PDB_A wake_m VSS sg13_lv_nmos w=0.5u l=0.13u
 xwake_nd wake_m timer VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xwake_p wake wake_b VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 xwake_n wake wake_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u

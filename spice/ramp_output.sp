@@ -1,4 +1,4 @@
-.subckt ramp_output VDDA VSS IOUT OUT VBPF VBNS VBNSC BOOST BOOST_GATE PEDESTAL_AMP PEDESTAL_GATE
+.subckt ramp_output VDDA VSS IOUT OUT VBPF VBNS VBNSC PDB_A BOOST BOOST_GATE PEDESTAL_AMP PEDESTAL_GATE
 
 * mirror input, low-voltage cascode with its gate line on iout
 * 5 um fingers keep both mirror devices out of the higher-vth wide-device bin
@@ -99,6 +99,9 @@ xload_in load_in_low load_in VSS VSS sg13_lv_nmos w=1u l=1u
 xload_in_cascode load_in VBNS load_in_low VSS sg13_lv_nmos w=8u l=1u
 xload_out load_out_low load_in VSS VSS sg13_lv_nmos w=1u l=1u
 xload_out_cascode BOOST VBNS load_out_low VSS sg13_lv_nmos w=8u l=1u
+
+* output cascode off in power-down, so the mirror's leakage does not reach the load
+xsleep_off BOOST_GATE PDB_A VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 
 * compensation for 60 degrees at code 0
 xboost_comp BOOST VDDA cap_cmim w=7u l=7u
