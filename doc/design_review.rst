@@ -66,4 +66,4 @@ The plan was reviewed before any circuit existed, by hand calculation against th
      - ff_hot with VDDA at 1.32 V and VDDD at 1.08 V: a PMOS on VDDA whose gate sees PD at VDDD level keeps 0.24 V and leaks about 3 uA.
      - medium
      - PD passes a level shifter into the VDDA domain in ramp_bias, and every power-down switch takes its gate from it.
-     - sleep bench (the crossing with unequal supplies is not yet a row; listed in signoff/pending)
+     - the project's own row sleep_split_supply: the sleep bench at ff_hot with VDDD at 1.08 V

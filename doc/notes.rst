@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the design was brought up, with its cause and the fix that is now in the netlists.
+Each entry is a failure met while the design was brought up, with its cause and the fix that is now in the netlists. The figures were read from bring-up runs of the decks in benches/ or of scratch decks, with `signoff sim` or plain ngspice, on the working tree between commits 63dc348 and 8d4e402, at tt unless a corner is named. They were not run again afterwards.
 
 Follower gain too low
 ---------------------
@@ -13,7 +13,7 @@ With the first cascode bias, M1 kept only 80 mV across it and its output conduct
 
 Bias lines move with the summing node
 -------------------------------------
-With ideal bias sources the input impedance was 12 Ohm at 10 MHz, with the real bias block 26 Ohm. X couples into VBPF through the gate-drain capacitance of the 256 um wide Ib device, and the summing node into VBN through the gate-source capacitance of M1. VBNF and VBNC moved with node_1 and node_3. Each of these lines now carries a MOS decoupling capacitor in ramp_bias (about 4 pF on VBPF, 2 pF on VBN, 1 pF on VBNF and VBNC).
+With ideal bias sources the input impedance was 12 Ohm at 10 MHz, with the real bias block 26 Ohm. X couples into VBPF through the gate-drain capacitance of the 256 um wide Ib device, and the summing node into VBN through the gate-source capacitance of M1. VBNF and VBNC moved with node_1 and node_3. Each of these lines now carries a MOS decoupling capacitor in ramp_bias (about 9 pF on VBPF, 0.7 pF on VBN, 0.7 pF on VBNF and VBNC).
 
 Cascode squeezed at ff_hot
 --------------------------
@@ -45,7 +45,7 @@ At the end of the wake pulse the helper's gate pull-up was on while its gate swi
 
 Reference node rang after wake
 ------------------------------
-With the helper sinks cascoded on the IREF pin, the end of the pulse set IREF and VBNS ringing at about 3 MHz, and wake-up took 475 ns. The helper sinks now have their own gate line, switched from the reference diode, and no cascode. Wake-up at tt is 203 ns.
+With the helper sinks cascoded on the IREF pin, the end of the pulse set IREF and VBNS ringing at about 3 MHz, and wake-up took 475 ns. The helper sinks now have their own gate line, switched from the reference diode, and no cascode. Wake-up at tt then took 203 ns.
 
 Mirror bow from finger length
 -----------------------------
@@ -58,3 +58,11 @@ The ramp at tt showed 0.88 LSB of bow that the segment currents did not, because
 Ramp transient time
 -------------------
 A 13.5 us ramp with about 750 devices took 14 minutes at reltol 1e-4. At reltol 3e-4 the sampled codes move by less than 2 uV and the run takes about 9 minutes.
+
+Input impedance over 25 Ohm at ss_hot and ff_hot
+------------------------------------------------
+Once the bias currents came down to their nominal values the input impedance rose to 25.4 Ohm at ss_hot and ff_hot. Ib went from 160 to 200 uA and the VBPF decoupling was doubled, which brought the worst corner to 18 Ohm.
+
+Output leakage in power-down
+----------------------------
+At ff_hot the output mirror passed its leakage into the load and the sleep current reached 2.64 uA. The output cascode's gate is now pulled to VDDA in power-down (1.32 uA).

@@ -55,8 +55,8 @@ xvbnf_ref vbnf_r vbnf_r VSS VSS sg13_lv_nmos w=10u l=0.5u
 xvbnf_off VBNF pd_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xvbnf_cap VSS VBNF VSS VSS sg13_lv_nmos w=10u l=10u
 
-* the same level for the second cascode of m5, on its own line, so the m5
-* signal does not reach the m1 gate
+* second cascode of m5, about 25 mV under the summing node level, on its own
+* line so the m5 signal does not reach the m1 gate
 xvbnk_src VBNK VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u
 xvbnk_dio VBNK VBNK vbnk_s VSS sg13_lv_nmos w=6u l=0.3u
 xvbnk_ref vbnk_s vbnk_s VSS VSS sg13_lv_nmos w=7u l=0.5u
@@ -70,7 +70,7 @@ xvbnc_res vbnc_s VSS VSS rppd w=1u l=47u
 xvbnc_off VBNC pd_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xvbnc_cap VSS VBNC VSS VSS sg13_lv_nmos w=10u l=10u
 
-* wake pulse, about 100 ns: a ramp from vdda through a 5 ua sink
+* wake pulse, about 100 ns, a ramp from vdda through a 5 ua sink
 xtimer_pre timer PDB_A VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 xtimer_cap VSS timer VSS VSS sg13_lv_nmos w=10u l=10u
 xtimer_sink timer VBNS VSS VSS sg13_lv_nmos w=2u l=1u
@@ -89,8 +89,8 @@ xhelp_pn help_pg wake VBP VSS sg13_lv_nmos w=2u l=0.13u
 xhelp_pp help_pg wake_b VBP VDDA sg13_lv_pmos w=2u l=0.13u
 * weak, so the gate switch opens long before the helper gate moves
 xhelp_pr help_pg wake VDDA VDDA sg13_lv_pmos w=0.15u l=2u
-* helper sinks on their own gate line, so the end of the pulse does not kick vbns;
-* uncascoded, so 35 units stand for 40 at the drain voltage of vbp
+* helper sinks on their own gate line, so the end of the pulse does not kick vbns
+* they carry no cascode, so 35 units stand for 40 at the drain voltage of vbp
 xhelp_gate_on ref_gate wake help_gate VSS sg13_lv_nmos w=1u l=0.13u
 xhelp_gate_off help_gate wake_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xhelp_ps help_pd help_gate VSS VSS sg13_lv_nmos w=2u l=1u m=35

@@ -3,7 +3,8 @@
 xsource node_s VBP VDDA VDDA sg13_lv_pmos w=0.8u l=2.5u m={units}
 * long enough for gain, vds near vdsat plus 0.05 v at ss_cold
 xcascode node_c VBPC node_s VDDA sg13_lv_pmos w=0.8u l=0.5u m={units}
-* own n-well on node_c, so no body effect; 4 um per 16 units keeps vsg under 0.56 v at ss_cold
+* own n-well on node_c, so no body effect
+* 4 um per 16 units keeps vsg under 0.56 v at ss_cold
 xsum node_c SW SUM node_c sg13_lv_pmos w={max(0.5, units/4)*1u} l=0.13u
 xdump node_c DW DUMP node_c sg13_lv_pmos w={max(0.5, units/4)*1u} l=0.13u
 .ends
@@ -11,12 +12,12 @@ xdump node_c DW DUMP node_c sg13_lv_pmos w={max(0.5, units/4)*1u} l=0.13u
 .subckt ramp_fvf VDDA VSS SUM IOUT VBPF VBN VBNF VBNC VBNK VBNS GX G3
 * ib 190 ua into m1 plus 10 ua for the level shift
 xib X VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u m=20
-* w/l 200 for gm near 3 ms at 150 ua
+* w/l 300 for gm near 3.5 ms at 190 ua
 xm1 node_1 VBN SUM VSS sg13_lv_nmos w=90u l=0.3u
 * a lone m1 has an intrinsic gain of only 20 to 30 here, so it is cascoded
 xm1c X VBNF node_1 VSS sg13_lv_nmos w=80u l=0.3u
 
-* level shift, keeps m1 out of triode at ff_hot
+* level shift, keeps m1 and its cascode out of triode at ff_hot
 xshift X GX VSS rppd w=1u l=145u
 xbypass X GX cap_cmim w=30u l=30u
 xsink GX VBNS VSS VSS sg13_lv_nmos w=2u l=1u m=2
@@ -24,12 +25,12 @@ xsink GX VBNS VSS VSS sg13_lv_nmos w=2u l=1u m=2
 * dominant pole, about 60 degrees at tt
 xcomp X VSS cap_cmim w=16u l=16u
 
-* m3 sinks ib plus the array current; m5 copies half of it at the same drain voltage
+* m3 sinks ib plus the array current, m5 copies half of it
 xm3 node_3 G3 VSS VSS sg13_lv_nmos w=20u l=0.5u m=4
 xm3c SUM VBNC node_3 VSS sg13_lv_nmos w=20u l=0.3u m=4
 xm5 node_5 G3 VSS VSS sg13_lv_nmos w=20u l=0.5u m=2
 xm5c node_5c VBNC node_5 VSS sg13_lv_nmos w=20u l=0.3u m=2
-* a second cascode, at the summing node level, so node_5 sees what node_3 sees
+* a second cascode near the summing node level, so node_5 sees what node_3 sees
 xm5cc IOUT VBNK node_5c VSS sg13_lv_nmos w=60u l=0.3u
 .ends
 

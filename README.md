@@ -25,13 +25,28 @@ Felspar-Ramp is an 8-bit, 20 MS/s current-steering ramp DAC for the column-paral
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic (no layout is drawn yet), made by `.ci/run` (`make check`, which runs `signoff run signoff/felspar_ramp.toml`) on a clean clone of commit 8d4e402. Worst of the four corners (tt; ss_hot and ss_cold at 1.08 V, 85 C and -20 C; ff_hot at 1.32 V, 85 C) and, where the row asks for it, of 30 fixed-seed mismatch samples.
+
+| row | limit | tt | worst | where | status |
+|---|---|---|---|---|---|
+| segment INL (output path included) | at most 0.8 LSB | 1.01 | 3.44 | ss_cold, sample 26 | pending |
+| segment DNL | at most 0.5 LSB | 0.47 | 5.66 | ss_cold, sample 9 | pending |
+| input impedance at 10 MHz | at most 25 Ohm | 12.3 | 18.1 | ss_hot | met |
+| phase margin, every local loop | at least 45 deg | 63.6 | 61.9 | ss_cold | met |
+| full-scale step to 0.5 LSB | at most 40 ns | 44.6 | 62.4 | ss_cold | pending |
+| wake-up to 1 LSB | at most 300 ns | 206 | 352 | ss_cold | pending |
+| power-down current | at most 2 uA | 0.06 | 1.32 | ff_hot | met |
+| active power, full ramp | at most 0.9 mW | 0.845 | | tt only | met |
+| whole-ramp INL | at most 0.8 LSB | 0.080 | | tt only | met |
+| whole-ramp DNL | at most 0.5 LSB | 0.011 | 0.142 | ss_cold | met |
+
+The segment rows use the nineteen cell currents into the held summing node and the output path's transfer at codes 0, 64, 128, 192 and 255, both from the same operating point and mismatch sample. The whole ramp is the complete circuit with its logic running in Icarus through ngspice's d_cosim, 13.5 us at 20 MS/s, one ngspice thread, about 9 minutes at tt. Power counts VDDA and VDDD over the ramp; the logic's own register and decoder draw nothing in the cosimulation, so only its output buffers, the clock tree and the drivers are in the VDDD figure. The rows not yet met, the model, the logic's benches and flow, and the layout are listed in signoff/pending.
 
 ## Sign-off
 
 The project needs the `signoff` command, installed on the machine and described by `signoff help`. It runs the benches in benches/ at the corners of signoff/felspar_ramp.limits.toml, an exact copy of the locked limits, and holds each figure to its row. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists every row not yet met with its reason and best figure, and every part of the specification not built yet.
 
-The test command is `make check`: the measurement tests, then `signoff run signoff/felspar_ramp.toml` whole. `.ci/run` installs what it needs and runs it. CI_WALL_TIME
+The test command is `make check`: the measurement tests, then `signoff run signoff/felspar_ramp.toml` whole. `.ci/run` installs what it needs and runs it. On this 8-core machine the whole CI run of commit 8d4e402 took 1140 s.
 
 ## Use
 
