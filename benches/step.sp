@@ -1,13 +1,5 @@
 step: full-scale steps through the logic and drivers, 0 to 255 and back
-.include $ROOT/benches/supplies.inc
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/spice/felspar_ramp.sp
-.csparam vdda={vdd}
-.csparam vddd={vddd}
-
-* 20 MHz clock, falling edges on multiples of 50 ns
-vclock clock_source 0 pulse(0 {vddd} 25n 100p 100p 24.9n 50n)
-xclock CLK clock_source VDDD 0 sg13g2_buf_2
+.include $ROOT/benches/whole_circuit.inc
 
 * awake from the start
 vpd pd_source 0 0

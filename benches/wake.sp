@@ -1,13 +1,5 @@
 wake: power-down released at mid-scale, the output against its value 2 us later
-.include $ROOT/benches/supplies.inc
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/spice/felspar_ramp.sp
-.csparam vdda={vdd}
-.csparam vddd={vddd}
-
-* 20 MHz clock, falling edges on multiples of 50 ns
-vclock clock_source 0 pulse(0 {vddd} 25n 100p 100p 24.9n 50n)
-xclock CLK clock_source VDDD 0 sg13g2_buf_2
+.include $ROOT/benches/whole_circuit.inc
 
 * power-down and reset released together at 200 ns
 vpd pd_source 0 pwl(0 {vddd} 200n {vddd} 200.1n 0)
