@@ -25,7 +25,7 @@ Felspar-Ramp is an 8-bit, 20 MS/s current-steering ramp DAC for the column-paral
 
 ## Results
 
-Figures from the schematic (no layout is drawn yet), made by `.ci/run` (`make check`, which runs `signoff run signoff/felspar_ramp.toml`) on a clean clone of commit 8dd61f6. Worst of the four corners (tt; ss_hot and ss_cold at 1.08 V, 85 C and -20 C; ff_hot at 1.32 V, 85 C) and, where the row asks for it, of 30 fixed-seed mismatch samples.
+Figures from the schematic (no layout is drawn yet), made by `.ci/run` (`make check`, which runs `signoff run signoff/felspar_ramp.toml`) on a clean clone of commit 06fd0ba. Worst of the four corners (tt; ss_hot and ss_cold at 1.08 V, 85 C and -20 C; ff_hot at 1.32 V, 85 C) and, where the row asks for it, of 30 fixed-seed mismatch samples.
 
 | row | limit | tt | worst | where | status |
 |---|---|---|---|---|---|
@@ -46,7 +46,7 @@ The segment rows use the nineteen cell currents into the held summing node and t
 
 The project needs the `signoff` command, installed on the machine and described by `signoff help`. It runs the benches in benches/ at the corners of signoff/felspar_ramp.limits.toml, an exact copy of the locked limits, and holds each figure to its row. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists every row not yet met with its reason and best figure, and every part of the specification not built yet.
 
-The test command is `make check`: the measurement tests, then `signoff run signoff/felspar_ramp.toml` whole. `.ci/run` installs what it needs and runs it. On this 8-core machine the whole CI run of commit 8dd61f6 took 1185 s.
+The test command is `make check`: the measurement tests, then `signoff run signoff/felspar_ramp.toml` whole. `.ci/run` installs what it needs and runs it. On this 8-core machine the whole CI run of commit 06fd0ba took 1125 s.
 
 ## Use
 
