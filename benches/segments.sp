@@ -90,7 +90,7 @@ rdump18 DW18 s18 1k
 
 .control
 set num_threads=1
-option reltol=1e-5 noopiter
+option reltol=1e-5
 set high = "$&vddd"
 
 * all cells dumped, then one at a time

@@ -95,6 +95,9 @@ xhelp_gate_on ref_gate wake help_gate VSS sg13_lv_nmos w=1u l=0.13u
 xhelp_gate_off help_gate wake_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xhelp_ps help_pd help_gate VSS VSS sg13_lv_nmos w=2u l=1u m=35
 xhelp_pw VBP wake help_pd VSS sg13_lv_nmos w=4u l=0.13u
+* holds the helper drain at vdda between pulses, since off devices alone
+* leave it without a dc level; weak, so it cannot lift vbp at the end of a pulse
+xhelp_pk help_pd wake VDDA VDDA sg13_lv_pmos w=0.15u l=2u
 
 * vbpf helper, ten units, wired the same way
 xhelp_f help_fd help_fg VDDA VDDA sg13_lv_pmos w=16u l=1u m=10
@@ -103,6 +106,7 @@ xhelp_fp help_fg wake_b VBPF VDDA sg13_lv_pmos w=2u l=0.13u
 xhelp_fr help_fg wake VDDA VDDA sg13_lv_pmos w=0.15u l=2u
 xhelp_fs help_fd help_gate VSS VSS sg13_lv_nmos w=2u l=1u m=17
 xhelp_fw VBPF wake help_fd VSS sg13_lv_nmos w=4u l=0.13u
+xhelp_fk help_fd wake VDDA VDDA sg13_lv_pmos w=0.15u l=2u
 
 * wire estimates
 cw_vbp VBP VDDA 50f
