@@ -1,6 +1,6 @@
 buffer: input impedance of the summing node at 10 MHz, codes 0, 128 and 255
 .include $ROOT/benches/supplies.inc
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .csparam vddd={vddd}
 vpd PD 0 0
 xbias VDDA VDDD 0 IREF PD VBP VBPC VBPF VBN VBNF VBNC VBNK VBNS PDB_A ramp_bias

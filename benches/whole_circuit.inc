@@ -1,7 +1,8 @@
 * the whole circuit from its supplies, reference and 20 MHz clock, falling edges on multiples of 50 ns
 .include $ROOT/benches/supplies.inc
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/felspar_ramp.sp
+.include $ROOT/benches/ramp_logic_cosim.inc
 .csparam vdda={vdd}
 .csparam vddd={vddd}
 

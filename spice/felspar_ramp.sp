@@ -1,13 +1,7 @@
 .subckt felspar_ramp VDDA VDDD VSS IREF PD RST_N CLK CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 OUT
 
-* retiming register and decoder, run in icarus
-* each deck copies build/rtl/ramp_logic.vvp into its run folder; in[9] is rst_n and out[18] is seg18
-.model logic_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p)
-.model logic_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} input_load=1f t_rise=100p t_fall=100p)
-.model ramp_logic d_cosim simulation="ivlng" sim_args=["ramp_logic.vvp"]
-alogic_in [RST_N CLK CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0] [rst_n_d clk_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] logic_in
-alogic [rst_n_d clk_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] [seg18_d seg17_d seg16_d seg15_d seg14_d seg13_d seg12_d seg11_d seg10_d seg9_d seg8_d seg7_d seg6_d seg5_d seg4_d seg3_d seg2_d seg1_d seg0_d] ramp_logic
-alogic_out [seg18_d seg17_d seg16_d seg15_d seg14_d seg13_d seg12_d seg11_d seg10_d seg9_d seg8_d seg7_d seg6_d seg5_d seg4_d seg3_d seg2_d seg1_d seg0_d] [seg18_a seg17_a seg16_a seg15_a seg14_a seg13_a seg12_a seg11_a seg10_a seg9_a seg8_a seg7_a seg6_a seg5_a seg4_a seg3_a seg2_a seg1_a seg0_a] logic_out
+* decoder and retiming register
+xlogic VDDD VSS RST_N CLK CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 seg18_a seg17_a seg16_a seg15_a seg14_a seg13_a seg12_a seg11_a seg10_a seg9_a seg8_a seg7_a seg6_a seg5_a seg4_a seg3_a seg2_a seg1_a seg0_a ramp_logic
 
 * segment lines leave the logic through kit buffers
 xline0 SEG0 seg0_a VDDD VSS sg13g2_buf_2
