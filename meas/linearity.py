@@ -15,6 +15,7 @@ from collections import namedtuple
 import numpy as np
 
 from meas import CODES, MeasurementError, locate, spice_number
+from meas.solution import check_log
 from meas.waveform import read_wrdata, sample_file
 
 UNARY = 15
@@ -245,6 +246,7 @@ def main(argv=None):
         command.add_argument("--table", help="also write code, value, INL and DNL to this file")
         if name == "segments":
             command.add_argument("--path", help="path file: the segment transfer is taken through it to the output")
+            command.add_argument("--log", help="ngspice log of the run: no figure when an operating point fell back to a transient")
         if name == "waveform":
             command.add_argument("--first-edge-after", type=spice_number, required=True)
             command.add_argument("--threshold", type=spice_number,
@@ -257,6 +259,8 @@ def main(argv=None):
         if args.command == "ramp":
             codes, values = read_ramp(path)
         elif args.command == "segments":
+            if args.log:
+                check_log(locate(args.log))
             values = transfer_from_segments(*read_segments(path))
             codes = np.arange(CODES)
             if args.path:

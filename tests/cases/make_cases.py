@@ -159,9 +159,35 @@ def settling_cases():
     }
 
 
+def operating_point_log(fallback_at=()):
+    lines = []
+    for index in range(4):
+        lines += ["Using SPARSE 1.3 as Direct Linear Solver", "Note: Starting dynamic gmin stepping"]
+        if index in fallback_at:
+            lines += ["Warning: Dynamic gmin stepping failed", "Note: Starting true gmin stepping",
+                      "Warning: True gmin stepping failed", "Note: Starting source stepping",
+                      "Warning: source stepping failed", "Note: Transient op started",
+                      "Note: Transient op finished successfully"]
+        else:
+            lines.append("Note: Dynamic gmin stepping completed")
+        lines += ["", "No. of Data Rows : 1", "Doing analysis at TEMP = -20.000000 and TNOM = 27.000000", ""]
+    return HEADER + "\n".join(lines) + "\n"
+
+
+def solution_cases():
+    return {
+        "op_converged.log": operating_point_log(),
+        "op_fallback.log": operating_point_log(fallback_at=(1, 3)),
+        "op_no_analysis.log": HEADER + "Error: incomplete or empty netlist\n",
+        "figures_buffer.txt": HEADER + "zin_code0_ohm = 12.3\nzin_code255_ohm = 9.75e+00\nzin_ohm = 12.3\n",
+        "figures_garbled.txt": HEADER + "zin_code0_ohm = 12.3\nzin_ohm = nan\n",
+    }
+
+
 def all_cases():
     cases = {}
-    for group in (ramp_cases, segment_cases, path_cases, staircase_cases, settling_cases):
+    for group in (ramp_cases, segment_cases, path_cases, staircase_cases, settling_cases,
+                  solution_cases):
         cases.update(group())
     return cases
 
