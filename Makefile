@@ -1,8 +1,9 @@
 PYTHON ?= python3
 CONFIG := signoff/felspar_ramp.toml
-RAMP_RUN := build/signoff/felspar_ramp.sim.ramp/spec/ramp/tt
+RAMP_OUT := build/signoff/felspar_ramp.sim.ramp
+RAMP_RUN := $(RAMP_OUT)/spec/ramp/tt
 
-.PHONY: all rtl test ramp signoff check clean
+.PHONY: all rtl python test ramp signoff check clean
 
 all: rtl
 
@@ -12,12 +13,22 @@ build/rtl/ramp_logic.vvp: rtl/ramp_logic.sv rtl/ramp_logic_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-test: rtl
+# the measurements' own packages, installed only where missing
+python:
+	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || \
+	    $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
+
+test: rtl python
 	$(PYTHON) -m pytest -q tests
 
 # the whole circuit at tt: a full ramp, its INL, DNL and power, and a plot
-ramp: rtl
-	signoff sim $(CONFIG) ramp --corner tt
+# signoff prints only at the end, so the logic's progress lines are shown from the run log
+ramp: rtl python
+	@echo "ramp: 13.5 us of the whole circuit at tt in one ngspice thread, a line every sixteen codes"
+	@rm -rf $(RAMP_OUT) && mkdir -p build
+	@signoff sim $(CONFIG) ramp --corner tt > build/ramp_tt.log 2>&1 & pid=$$!; \
+	    tail -n +1 -F --pid=$$pid $(RAMP_RUN)/run.log 2>/dev/null | grep --line-buffered "ramp_logic:"; \
+	    wait $$pid; status=$$?; cat build/ramp_tt.log; exit $$status
 	$(PYTHON) -m meas.waveform ramp $(RAMP_RUN)/ramp.txt --first-edge-after 490n --out build/ramp_tt.txt
 	$(PYTHON) -m meas.plot ramp build/ramp_tt.txt build/ramp_tt.png
 

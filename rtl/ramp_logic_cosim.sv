@@ -14,4 +14,13 @@ module ramp_logic_cosim (
         .seg   (out)
     );
 
+    // progress of long runs, a line each time the four msbs change
+    logic [3:0] reported = 4'd0;
+    always @(posedge in[8]) begin
+        if (in[9] && in[7:4] != reported) begin
+            reported <= in[7:4];
+            $display("ramp_logic: code %0d taken at %0t ns", in[7:0], $time);
+        end
+    end
+
 endmodule
