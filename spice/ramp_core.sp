@@ -55,9 +55,4 @@ xb2 VDDA VBP VBPC SUM VSS SW16 DW16 ramp_cell units=2
 xb4 VDDA VBP VBPC SUM VSS SW17 DW17 ramp_cell units=4
 xb8 VDDA VBP VBPC SUM VSS SW18 DW18 ramp_cell units=8
 xbuffer VDDA VSS SUM IOUT VBPF VBN VBNF VBNC VBNK VBNS GX G3 ramp_fvf
-
-* wire estimates
-csum SUM VSS 40f
-cvbp VBP VDDA 200f
-cvbpc VBPC VDDA 100f
 .ends
