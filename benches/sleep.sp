@@ -28,7 +28,8 @@ cload OUT 0 1p
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* the logic's bridges make ngspice cut trtol to 1; the analog edges set the step, so the default is restored
+option method=gear reltol=1e-4 xtrtol=7
 save i(vdda) v(OUT)
 shell cp $ROOT/build/rtl/ramp_logic.vvp .
 tran 1n 1000n 0 10n

@@ -2,6 +2,8 @@ wake: power-down released at mid-scale, the output against its value 2 us later
 .include $ROOT/benches/whole_circuit.inc
 
 * power-down and reset released together at 200 ns
+* the logic sleeps in reset, so code 128 is not waiting in the register: it is taken
+* on the rising edge at 225 ns and reaches the switches at 250 ns, and those 50 ns count
 vpd pd_source 0 pwl(0 {vddd} 200n {vddd} 200.1n 0)
 xpd PD pd_source VDDD 0 sg13g2_buf_1
 vreset reset_source 0 pwl(0 0 200n 0 200.1n {vddd})
@@ -30,7 +32,8 @@ cload OUT 0 1p
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* the logic's bridges make ngspice cut trtol to 1; the analog edges set the step, so the default is restored
+option method=gear reltol=1e-4 xtrtol=7
 save v(OUT)
 shell cp $ROOT/build/rtl/ramp_logic.vvp .
 tran 0.1n 2900n 0 2n

@@ -84,6 +84,8 @@ xwake_n wake wake_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * vbp helper, ten times the replica at its length and density
 * its drain meets vbp only through the wake switch, so at the end of the pulse
 * nothing is left to pull vbp while its gate rises
+* the drain switch is a wide transmission gate, since at ss_cold a lone nmos
+* passing a level near 0.55 v from a 1.08 v gate barely conducts
 xhelp_p help_pd help_pg VDDA VDDA sg13_lv_pmos w=0.8u l=2.5u m=510
 xhelp_pn help_pg wake VBP VSS sg13_lv_nmos w=2u l=0.13u
 xhelp_pp help_pg wake_b VBP VDDA sg13_lv_pmos w=2u l=0.13u
@@ -94,7 +96,8 @@ xhelp_pr help_pg wake VDDA VDDA sg13_lv_pmos w=0.15u l=2u
 xhelp_gate_on ref_gate wake help_gate VSS sg13_lv_nmos w=1u l=0.13u
 xhelp_gate_off help_gate wake_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xhelp_ps help_pd help_gate VSS VSS sg13_lv_nmos w=2u l=1u m=35
-xhelp_pw VBP wake help_pd VSS sg13_lv_nmos w=4u l=0.13u
+xhelp_pw VBP wake help_pd VSS sg13_lv_nmos w=20u l=0.13u
+xhelp_pwp VBP wake_b help_pd VDDA sg13_lv_pmos w=20u l=0.13u
 * holds the helper drain at vdda between pulses, since off devices alone
 * leave it without a dc level; weak, so it cannot lift vbp at the end of a pulse
 xhelp_pk help_pd wake VDDA VDDA sg13_lv_pmos w=0.15u l=2u
@@ -105,7 +108,8 @@ xhelp_fn help_fg wake VBPF VSS sg13_lv_nmos w=2u l=0.13u
 xhelp_fp help_fg wake_b VBPF VDDA sg13_lv_pmos w=2u l=0.13u
 xhelp_fr help_fg wake VDDA VDDA sg13_lv_pmos w=0.15u l=2u
 xhelp_fs help_fd help_gate VSS VSS sg13_lv_nmos w=2u l=1u m=17
-xhelp_fw VBPF wake help_fd VSS sg13_lv_nmos w=4u l=0.13u
+xhelp_fw VBPF wake help_fd VSS sg13_lv_nmos w=20u l=0.13u
+xhelp_fwp VBPF wake_b help_fd VDDA sg13_lv_pmos w=20u l=0.13u
 xhelp_fk help_fd wake VDDA VDDA sg13_lv_pmos w=0.15u l=2u
 
 * wire estimates
