@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RAMP_OUT := build/signoff/felspar_ramp.sim.ramp
 RAMP_RUN := $(RAMP_OUT)/spec/ramp/tt
 
-.PHONY: all rtl layout layout-plot python test ramp signoff check clean
+.PHONY: all rtl layout layout-plot python test ramp crossings signoff check clean
 
 all: rtl layout
 
@@ -41,6 +41,12 @@ ramp: rtl layout python
 	    wait $$pid; status=$$?; cat build/ramp_tt.log; exit $$status
 	$(PYTHON) -m meas.waveform ramp $(RAMP_RUN)/ramp.txt --first-edge-after 490n --out build/ramp_tt.txt
 	$(PYTHON) -m meas.plot ramp build/ramp_tt.txt build/ramp_tt.png
+
+# each block's shortest bench at the crossing corners, once, outside CI
+CROSSINGS := ff_low_hot,ss_high_cold,ss_bcs_hot,ff_wcs_cold
+crossings: rtl layout python
+	signoff sim benches/crossings.toml segments buffer loop sleep step wake --corner $(CROSSINGS) \
+	    --out build/crossings > build/crossings.txt 2>&1; status=$$?; cat build/crossings.txt; exit $$status
 
 # every configuration, each to its own verdict line
 signoff: rtl layout

@@ -16,10 +16,11 @@ module ramp_logic_cosim (
 
     // progress of long runs, a line each time the four msbs change
     logic [3:0] reported = 4'd0;
+    initial $timeformat(-9, 0, " ns", 0);
     always @(posedge in[8]) begin
         if (in[9] && in[7:4] != reported) begin
             reported <= in[7:4];
-            $display("ramp_logic: code %0d taken at %0t ns", in[7:0], $time);
+            $display("ramp_logic: code %0d taken at %0t", in[7:0], $realtime);
         end
     end
 
