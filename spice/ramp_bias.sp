@@ -98,9 +98,11 @@ xhelp_gate_off help_gate wake_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xhelp_ps help_pd help_gate VSS VSS sg13_lv_nmos w=2u l=1u m=35
 xhelp_pw VBP wake help_pd VSS sg13_lv_nmos w=20u l=0.13u
 xhelp_pwp VBP wake_b help_pd VDDA sg13_lv_pmos w=20u l=0.13u
-* holds the helper drain at vdda between pulses, since off devices alone
-* leave it without a dc level; weak, so it cannot lift vbp at the end of a pulse
-xhelp_pk help_pd wake VDDA VDDA sg13_lv_pmos w=0.15u l=2u
+* holds the helper drain at vdda between pulses in run mode, since off devices
+* alone leave it without a dc level; weak, so it cannot lift vbp at the end of a
+* pulse, and open in power-down, where the sink's leakage would otherwise flow
+xhelp_pk help_pd wake help_pk_mid VDDA sg13_lv_pmos w=0.15u l=2u
+xhelp_pk_run help_pk_mid pd_a VDDA VDDA sg13_lv_pmos w=0.15u l=2u
 
 * vbpf helper, ten units, wired the same way
 xhelp_f help_fd help_fg VDDA VDDA sg13_lv_pmos w=16u l=1u m=10
@@ -110,7 +112,8 @@ xhelp_fr help_fg wake VDDA VDDA sg13_lv_pmos w=0.15u l=2u
 xhelp_fs help_fd help_gate VSS VSS sg13_lv_nmos w=2u l=1u m=17
 xhelp_fw VBPF wake help_fd VSS sg13_lv_nmos w=20u l=0.13u
 xhelp_fwp VBPF wake_b help_fd VDDA sg13_lv_pmos w=20u l=0.13u
-xhelp_fk help_fd wake VDDA VDDA sg13_lv_pmos w=0.15u l=2u
+xhelp_fk help_fd wake help_fk_mid VDDA sg13_lv_pmos w=0.15u l=2u
+xhelp_fk_run help_fk_mid pd_a VDDA VDDA sg13_lv_pmos w=0.15u l=2u
 
 * wire estimates
 cw_vbp VBP VDDA 50f
