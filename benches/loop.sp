@@ -28,6 +28,9 @@ set names = ( follower booster pedestal )
 set drivings = ( GX BOOST PEDESTAL_AMP )
 set drivens = ( G3 BOOST_GATE PEDESTAL_GATE )
 
+* figures go to a file, printed by meas.solution once the log shows every operating point converged
+echo "# phase margin and crossover of each loop" > loop.txt
+
 foreach code 0 255
   if $code = 255
     foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
@@ -54,16 +57,22 @@ foreach code 0 255
     let gain = ({$voltage_plot}.voltage_ratio*current_ratio - 1)/({$voltage_plot}.voltage_ratio + current_ratio + 2)
     let gain_db = db(gain)
     let phase = 180/pi*cph(gain)
+
+    * a measure that finds no crossing leaves these, so the margin fails its row
+    let crossover = 0
+    let phase_at_crossover = -360
     meas ac crossover when gain_db=0
     meas ac phase_at_crossover find phase when gain_db=0
     let margin = 180 + phase_at_crossover
-    echo "{$name}_pm_code$code = $&margin"
+    let crossover_mhz = crossover/1e6
+    echo "{$name}_pm_code$code = $&margin" >> loop.txt
+    echo "{$name}_fc_code{$code}_mhz = $&crossover_mhz" >> loop.txt
     set margins = "$margins $&margin"
   end
 end
 
 compose all values $margins
 let worst = vecmin(all)
-echo "phase_margin_deg = $&worst"
+echo "phase_margin_deg = $&worst" >> loop.txt
 .endc
 .end

@@ -20,7 +20,7 @@ xvbns_on ref_gate PDB_A VBNS VSS sg13_lv_nmos w=1u l=0.13u
 xvbns_off VBNS pd_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * array replica at 20 ua, 51 units of the cell source and cascode
-xrep_src rep_s VBP VDDA VDDA sg13_lv_pmos w=0.8u l=2.5u m=51
+xrep_src rep_s VBP VDDA VDDA sg13_lv_pmos w=2u l=4u m=51
 xrep_cas VBP VBPC rep_s VDDA sg13_lv_pmos w=0.8u l=0.5u m=51
 xrep_sink rep_d VBNS VSS VSS sg13_lv_nmos w=2u l=1u m=4
 xrep_sink_cascode VBP IREF rep_d VSS sg13_lv_nmos w=2u l=1u m=4
@@ -76,8 +76,9 @@ xtimer_cap VSS timer VSS VSS sg13_lv_nmos w=10u l=10u
 xtimer_sink timer VBNS VSS VSS sg13_lv_nmos w=2u l=1u
 xwake_na wake_b PDB_A VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 xwake_nb wake_b timer VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
-xwake_nc wake_b PDB_A wake_m VSS sg13_lv_nmos w=0.5u l=0.13u
-xwake_nd wake_m timer VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* the pdb_a device sits at the bottom, so wake_m is held low in run mode
+xwake_nd wake_b timer wake_m VSS sg13_lv_nmos w=0.5u l=0.13u
+xwake_nc wake_m PDB_A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xwake_p wake wake_b VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 xwake_n wake wake_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
@@ -86,9 +87,9 @@ xwake_n wake wake_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * nothing is left to pull vbp while its gate rises
 * the drain switch is a wide transmission gate, since at ss_cold a lone nmos
 * passing a level near 0.55 v from a 1.08 v gate barely conducts
-xhelp_p help_pd help_pg VDDA VDDA sg13_lv_pmos w=0.8u l=2.5u m=510
-xhelp_pn help_pg wake VBP VSS sg13_lv_nmos w=2u l=0.13u
-xhelp_pp help_pg wake_b VBP VDDA sg13_lv_pmos w=2u l=0.13u
+xhelp_p help_pd help_pg VDDA VDDA sg13_lv_pmos w=2u l=4u m=510
+xhelp_pn help_pg wake VBP VSS sg13_lv_nmos w=16u l=0.13u
+xhelp_pp help_pg wake_b VBP VDDA sg13_lv_pmos w=16u l=0.13u
 * weak, so the gate switch opens long before the helper gate moves
 xhelp_pr help_pg wake VDDA VDDA sg13_lv_pmos w=0.15u l=2u
 * helper sinks on their own gate line, so the end of the pulse does not kick vbns

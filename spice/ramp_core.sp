@@ -1,10 +1,12 @@
 .subckt ramp_cell VDDA VBP VBPC SUM DUMP SW DW units=16
-* unit 0.39 uA, wl 2 um2 for about 1.7 % sigma, vov near 0.15 v
-xsource node_s VBP VDDA VDDA sg13_lv_pmos w=0.8u l=2.5u m={units}
-* long enough for gain, vds near vdsat plus 0.05 v at ss_cold
+* unit 0.39 uA, wl 8 um2 for about 1 % sigma, vdsat near 0.16 v
+* the kit draws one width for a device with m, so a cell of any size keeps an
+* error of 4 nm / w, which 2 um holds near 0.2 %
+xsource node_s VBP VDDA VDDA sg13_lv_pmos w=2u l=4u m={units}
+* long enough for gain, vds near vdsat plus 0.15 v at ss_cold
 xcascode node_c VBPC node_s VDDA sg13_lv_pmos w=0.8u l=0.5u m={units}
 * own n-well on node_c, so no body effect
-* 4 um per 16 units keeps vsg under 0.56 v at ss_cold
+* 4 um per 16 units, vsg near 0.57 v at ss_cold
 xsum node_c SW SUM node_c sg13_lv_pmos w={max(0.5, units/4)*1u} l=0.13u
 xdump node_c DW DUMP node_c sg13_lv_pmos w={max(0.5, units/4)*1u} l=0.13u
 .ends
@@ -35,24 +37,30 @@ xm5cc IOUT VBNK node_5c VSS sg13_lv_nmos w=60u l=0.3u
 .ends
 
 .subckt ramp_core VDDA VSS SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SW10 SW11 SW12 SW13 SW14 SW15 SW16 SW17 SW18 DW0 DW1 DW2 DW3 DW4 DW5 DW6 DW7 DW8 DW9 DW10 DW11 DW12 DW13 DW14 DW15 DW16 DW17 DW18 VBP VBPC VBPF VBN VBNF VBNC VBNK VBNS SUM IOUT GX G3
-xu0 VDDA VBP VBPC SUM VSS SW0 DW0 ramp_cell units=16
-xu1 VDDA VBP VBPC SUM VSS SW1 DW1 ramp_cell units=16
-xu2 VDDA VBP VBPC SUM VSS SW2 DW2 ramp_cell units=16
-xu3 VDDA VBP VBPC SUM VSS SW3 DW3 ramp_cell units=16
-xu4 VDDA VBP VBPC SUM VSS SW4 DW4 ramp_cell units=16
-xu5 VDDA VBP VBPC SUM VSS SW5 DW5 ramp_cell units=16
-xu6 VDDA VBP VBPC SUM VSS SW6 DW6 ramp_cell units=16
-xu7 VDDA VBP VBPC SUM VSS SW7 DW7 ramp_cell units=16
-xu8 VDDA VBP VBPC SUM VSS SW8 DW8 ramp_cell units=16
-xu9 VDDA VBP VBPC SUM VSS SW9 DW9 ramp_cell units=16
-xu10 VDDA VBP VBPC SUM VSS SW10 DW10 ramp_cell units=16
-xu11 VDDA VBP VBPC SUM VSS SW11 DW11 ramp_cell units=16
-xu12 VDDA VBP VBPC SUM VSS SW12 DW12 ramp_cell units=16
-xu13 VDDA VBP VBPC SUM VSS SW13 DW13 ramp_cell units=16
-xu14 VDDA VBP VBPC SUM VSS SW14 DW14 ramp_cell units=16
-xb1 VDDA VBP VBPC SUM VSS SW15 DW15 ramp_cell units=1
-xb2 VDDA VBP VBPC SUM VSS SW16 DW16 ramp_cell units=2
-xb4 VDDA VBP VBPC SUM VSS SW17 DW17 ramp_cell units=4
-xb8 VDDA VBP VBPC SUM VSS SW18 DW18 ramp_cell units=8
+xu0 VDDA VBP VBPC SUM DUMP SW0 DW0 ramp_cell units=16
+xu1 VDDA VBP VBPC SUM DUMP SW1 DW1 ramp_cell units=16
+xu2 VDDA VBP VBPC SUM DUMP SW2 DW2 ramp_cell units=16
+xu3 VDDA VBP VBPC SUM DUMP SW3 DW3 ramp_cell units=16
+xu4 VDDA VBP VBPC SUM DUMP SW4 DW4 ramp_cell units=16
+xu5 VDDA VBP VBPC SUM DUMP SW5 DW5 ramp_cell units=16
+xu6 VDDA VBP VBPC SUM DUMP SW6 DW6 ramp_cell units=16
+xu7 VDDA VBP VBPC SUM DUMP SW7 DW7 ramp_cell units=16
+xu8 VDDA VBP VBPC SUM DUMP SW8 DW8 ramp_cell units=16
+xu9 VDDA VBP VBPC SUM DUMP SW9 DW9 ramp_cell units=16
+xu10 VDDA VBP VBPC SUM DUMP SW10 DW10 ramp_cell units=16
+xu11 VDDA VBP VBPC SUM DUMP SW11 DW11 ramp_cell units=16
+xu12 VDDA VBP VBPC SUM DUMP SW12 DW12 ramp_cell units=16
+xu13 VDDA VBP VBPC SUM DUMP SW13 DW13 ramp_cell units=16
+xu14 VDDA VBP VBPC SUM DUMP SW14 DW14 ramp_cell units=16
+xb1 VDDA VBP VBPC SUM DUMP SW15 DW15 ramp_cell units=1
+xb2 VDDA VBP VBPC SUM DUMP SW16 DW16 ramp_cell units=2
+xb4 VDDA VBP VBPC SUM DUMP SW17 DW17 ramp_cell units=4
+xb8 VDDA VBP VBPC SUM DUMP SW18 DW18 ramp_cell units=8
+
+* dump held near the summing node level, so node_c stays put when a cell is
+* steered. With the dump at VSS a full-scale step moved every node_c by 20 mV
+* and kicked VBPC and VBP into a 35 ns tail.
+xdump_load DUMP DUMP VSS VSS sg13_lv_nmos w=40u l=2u
+
 xbuffer VDDA VSS SUM IOUT VBPF VBN VBNF VBNC VBNK VBNS GX G3 ramp_fvf
 .ends
