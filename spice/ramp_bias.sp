@@ -1,4 +1,4 @@
-.subckt ramp_bias VDDA VDDD VSS IREF PD VBP VBPC VBPF VBN VBNF VBNC VBNK VBNS PDB_A
+.subckt ramp_bias VDDA VDDD VSS IREF PD VBP VBPC VBPF VBN VBNF VBNC VBNK VBNS PDB_A VBNO VBNOC
 * power-down level shifter, vddd to vdda
 xpd_inp pd_bar_d PD VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u
 xpd_inn pd_bar_d PD VSS VSS sg13_lv_nmos w=0.4u l=0.13u
@@ -62,6 +62,14 @@ xvbnk_dio VBNK VBNK vbnk_s VSS sg13_lv_nmos w=6u l=0.3u
 xvbnk_ref vbnk_s vbnk_s VSS VSS sg13_lv_nmos w=7u l=0.5u
 xvbnk_off VBNK pd_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xvbnk_cap VSS VBNK VSS VSS sg13_lv_nmos w=10u l=5u
+
+* output stage sinks and their cascode gate, a reference stack of their own
+* the output stage's drains swing at every step, and on vbns and iref their kick
+* reached the array replica sink and left vbp with a slow tail
+xvbno_src VBNOC VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u
+xvbno_cascode VBNOC VBNOC VBNO VSS sg13_lv_nmos w=2u l=1u m=2
+xvbno_dio VBNO VBNO VSS VSS sg13_lv_nmos w=2u l=1u m=2
+xvbno_off VBNO pd_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * m3 cascode replica at 200 ua density over 0.15 v
 xvbnc_src VBNC VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u
