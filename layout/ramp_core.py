@@ -4,20 +4,21 @@ import sys
 import klayout.db as db
 
 # device sizes in um, as in spice/ramp_core.sp
-UNIT_W, UNIT_L = 0.8, 2.5
+UNIT_W, UNIT_L = 2.0, 4.0
 CASCODE_W, CASCODE_L = 0.8, 0.5
 SWITCH_W_PER_UNIT, SWITCH_W_MIN, SWITCH_L = 0.25, 0.5, 0.13
 IB_W, IB_L, IB_M = 16.0, 1.0, 20
 M1_W, M1_L, M1_FINGERS = 90.0, 0.3, 6
 M1C_W, M1C_L, M1C_FINGERS = 80.0, 0.3, 4
-M3_W, M3_L, M3_M = 20.0, 0.5, 4
+M3_W, M3_L, M3_M = 20.0, 0.5, 8
 M3C_W, M3C_L = 20.0, 0.3
-M5_M = 2
-M5CC_W, M5CC_L, M5CC_FINGERS = 60.0, 0.3, 3
+M5_M = 4
+M5CC_W, M5CC_L, M5CC_FINGERS = 120.0, 0.3, 5
 SINK_W, SINK_L, SINK_M = 2.0, 1.0, 2
 SHIFT_W, SHIFT_L = 1.0, 145.0
 BYPASS_W, BYPASS_L = 30.0, 30.0
 COMP_W, COMP_L = 16.0, 16.0
+DUMP_W, DUMP_L, DUMP_FINGERS = 40.0, 2.0, 8
 
 # array pitch and track grid
 UNIT_GAP = 0.6
@@ -256,17 +257,17 @@ switch_pitch = max(switch_w) + 5.5
 switch_x = trunk_x[-1] + 3.5
 switch_y0 = (array_top + array_bottom) / 2 - switch_pitch * CELLS / 2
 sum_bus_x = switch_x + 3.0
-vss_bus_x = sum_bus_x + 1.5
-port_x = vss_bus_x + 1.5
+dump_bus_x = sum_bus_x + 1.5
+port_x = dump_bus_x + 1.5
 for cell in range(CELLS):
     w = switch_w[cell]
     y0 = switch_y0 + cell * switch_pitch
     steer = mos('pmos', w, SWITCH_L)
     (sum_gate,), (sum_strip, node_strip), active = steer.place(switch_x, y0)
     dx = node_strip.left - steer.strips[0].left - switch_x
-    (dump_gate,), (_, vss_strip), dump_active = steer.place(switch_x + dx, y0)
+    (dump_gate,), (_, dump_strip), dump_active = steer.place(switch_x + dx, y0)
     # both gates contacted below, all three strips taken up to their own line above
-    y_vss, y_sum, y_node = y0 + w + 0.45, y0 + w + 0.95, y0 + w + 1.45
+    y_dump, y_sum, y_node = y0 + w + 0.45, y0 + w + 0.95, y0 + w + 1.45
 
     for gate, y, name in ((sum_gate, y0 - 0.85, 'SW%d' % cell), (dump_gate, y0 - 1.40, 'DW%d' % cell)):
         gx = gate_contact(gate, y0 - 0.18)
@@ -275,12 +276,12 @@ for cell in range(CELLS):
         box('Metal2', gx - 0.15, y - 0.15, port_x, y + 0.15)
         label('Metal2', name, port_x - 0.2, y)
 
-    for strip, y in ((vss_strip, y_vss), (sum_strip, y_sum), (node_strip, y_node)):
+    for strip, y in ((dump_strip, y_dump), (sum_strip, y_sum), (node_strip, y_node)):
         sx = strip.center().x
         box('Metal1', sx - 0.13, y0 + w - 0.1, sx + 0.13, y + 0.15)
         via(0, 1, sx, y, pad=0.0)
-    box('Metal2', vss_strip.center().x - 0.15, y_vss - 0.14, vss_bus_x + 0.3, y_vss + 0.14)
-    via(1, 2, vss_bus_x, y_vss, pad=0.0)
+    box('Metal2', dump_strip.center().x - 0.15, y_dump - 0.14, dump_bus_x + 0.3, y_dump + 0.14)
+    via(1, 2, dump_bus_x, y_dump, pad=0.0)
     box('Metal2', sum_strip.center().x - 0.15, y_sum - 0.14, sum_bus_x + 0.3, y_sum + 0.14)
     via(1, 2, sum_bus_x, y_sum, pad=0.0)
 
@@ -296,11 +297,27 @@ for cell in range(CELLS):
     box('Metal3', trunk_x[cell] - 0.15, min(ends) - 0.15, trunk_x[cell] + 0.15, max(ends) + 0.15)
     box('NWell', tap_x - 1.3, y0 - 0.31, dump_active.right + 0.31, y_node + 1.8)
 
+# dump load under the switch pairs, gates and drains joined above it
+load = mos('nmos', DUMP_W, DUMP_L, DUMP_FINGERS)
+load_x = dump_bus_x - 0.5 - load.active.width()
+load_y = switch_y0 - 3.0 - load.active.height()
+load_gates, load_strips, load_active = load.place(load_x, load_y)
+for gate in load_gates:
+    gate_contact(gate, gate.top + 0.3)
+bar_y = load_active.top + 0.33
+box('Metal1', load_gates[0].center().x - 0.13, bar_y - 0.13, dump_bus_x, bar_y + 0.13)
+for strip in load_strips[1::2]:
+    box('Metal1', strip.left, load_active.top - 0.1, strip.right, bar_y)
+via(0, 2, dump_bus_x, bar_y)
+box('Metal3', dump_bus_x - 0.3, bar_y, dump_bus_x + 0.3, switch_y0 + CELLS * switch_pitch)
+# substrate tie under the middle source, within the latch-up distance of both ends
+Device('ptap1', w='1u', l='1u').place(load_strips[len(load_strips) // 2].center().x - 0.5, load_y - 1.6)
+
 
 # follower: every block's active top on one line, source and drain nets on the
 # level lines above it, gate lines below each block
 LEVELS = ['VDDA', 'X', 'N1', 'SUM', 'N3', 'N5', 'N5C', 'IOUT', 'VSS', 'GX']
-active_top = min(array_bottom, switch_y0 - 1.8) - 3.0 - 0.5 * len(LEVELS)
+active_top = min(array_bottom, load_y - 1.8) - 3.0 - 0.5 * len(LEVELS)
 level_y = {net: active_top + 0.8 + 0.5 * i for i, net in enumerate(LEVELS)}
 level_x = {net: [] for net in LEVELS}
 
@@ -457,11 +474,15 @@ for plate_x, width, net in ((bypass_x, BYPASS_W, 'GX'), (comp_x, COMP_W, 'VSS'))
     via(1, 2, tab_x, level_y[net], pad=0.0)
     level_x[net].append(tab_x)
 
-# buses from the switches and the array supply down to the level lines
-for bus_x, net in ((sum_bus_x, 'SUM'), (vss_bus_x, 'VSS')):
-    box('Metal3', bus_x - 0.3, level_y[net] - 0.15, bus_x + 0.3, switch_y0 + CELLS * switch_pitch)
-    via(1, 2, bus_x, level_y[net], pad=0.0)
-    level_x[net].append(bus_x)
+# summing bus, dump load sources and the array supply down to the level lines
+box('Metal3', sum_bus_x - 0.3, level_y['SUM'] - 0.15, sum_bus_x + 0.3, switch_y0 + CELLS * switch_pitch)
+via(1, 2, sum_bus_x, level_y['SUM'], pad=0.0)
+level_x['SUM'].append(sum_bus_x)
+for strip in load_strips[0::2]:
+    sx = strip.center().x
+    box('Metal1', sx - 0.13, level_y['VSS'] - 0.15, sx + 0.13, load_active.bottom + 0.1)
+    via(0, 1, sx, level_y['VSS'], pad=0.0)
+    level_x['VSS'].append(sx)
 box('Metal3', left_vdda - 0.3, level_y['VDDA'] - 0.15, left_vdda + 0.3, array_bottom)
 via(1, 2, left_vdda, level_y['VDDA'], pad=0.0)
 level_x['VDDA'].append(left_vdda)
@@ -471,6 +492,6 @@ for net, xs in level_x.items():
 label('Metal2', 'IOUT', max(level_x['IOUT']), level_y['IOUT'])
 label('Metal2', 'GX', gx_x, level_y['GX'])
 label('Metal3', 'SUM', sum_bus_x, switch_y0 + CELLS * switch_pitch - 1.0)
-label('Metal3', 'VSS', vss_bus_x, switch_y0 + CELLS * switch_pitch - 1.0)
+label('Metal2', 'VSS', max(level_x['VSS']), level_y['VSS'])
 
 layout.write(sys.argv[1] if len(sys.argv) > 1 else 'build/layout/ramp_core.gds')
