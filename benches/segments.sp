@@ -114,17 +114,17 @@ rdump18 DW18 dump_gate18 1k
 set num_threads=1
 option reltol=1e-5
 
-* ten steps between states, and room for newton to finish each, keep every point
-* off the gmin and source stepping that failed in some samples at 0.25
+* twenty steps between states keep every point within reach of newton from the
+* last; at ten, ff_hot fell back to gmin stepping at a dozen points a run
 option itl2=200
-dc vindex 0 23 0.1
+dc vindex 0 23 0.05
 let sink = i(viout)
 let level = v(OUT)
 
 let offset = sink[0]
 echo "offset $&offset" > segments.txt
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
-  let current = sink[10*($k + 1)] - offset
+  let current = sink[20*($k + 1)] - offset
   echo "seg$k $&current" >> segments.txt
 end
 
@@ -132,7 +132,7 @@ echo "# code iout out" > path.txt
 set codes = ( 0 64 128 192 255 )
 set states = ( 0 20 21 22 23 )
 foreach index 1 2 3 4 5
-  let point = 10*$states[$index]
+  let point = 20*$states[$index]
   let current = sink[point]
   let output = level[point]
   echo "$codes[$index] $&current $&output" >> path.txt

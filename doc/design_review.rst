@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by hand calculation against the kit's process figures. A second review of the plan added two more cases. Each case that held is listed with its severity, the fix now in the design (or the reason for none) and the bench or run of this project that covers it.
+The plan was reviewed before any circuit existed, by hand calculation against the kit's process figures. A second review of the plan added two more cases (S1, S2), and a review of the first cut, run on its schematic at every corner, added eight (C1 to C8). Each case that held is listed with its severity, the fix now in the design (or the reason for none) and the bench or run of this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,43 @@ The plan was reviewed before any circuit existed, by hand calculation against th
      - medium
      - PD passes a level shifter into the VDDA domain in ramp_bias, and every power-down switch takes its gate from it.
      - the project's own row sleep_split_supply: the sleep bench at ff_hot with VDDD at 1.08 V
+   * - C1
+     - ss_cold and ss_hot, segments: 19 of 120 runs took a transient as their operating point, and every sample over 1.1 LSB INL was one of them.
+     - high
+     - Every node has a DC level in run mode (helper drains, the wake NAND's inner node), each state is reached by one DC sweep from the last, and the segment and loop measurements refuse a log with the fallback.
+     - segments, buffer and loop benches at every corner; tests of meas.solution
+   * - C2
+     - every corner with mismatch: the array alone reaches 0.77 LSB INL and the output path adds a bow of 0.2 to 0.27 LSB sigma.
+     - high
+     - Units of 2 x 4 um (cell sigma 0.66 to 0.32 %), M3 and M5 doubled and out of triode, output mirror at 0.3 um.
+     - inl and dnl rows, 30 samples at every corner, on the extracted core
+   * - C3
+     - tt and ss_cold, rising full-scale step: a one-sided tail near 30 ns, 62 ns to 0.5 LSB at ss_cold.
+     - high
+     - The dump node held near the summing node, and the output stage on a reference stack of its own, so no step kick reaches the array replica and VBP.
+     - settle row at every corner on the extracted core
+   * - C4
+     - ss_cold, wake: -2.3 LSB at 200 ns, then a 150 ns time constant.
+     - medium
+     - The helpers' drain switches are wide transmission gates that conduct at ss_cold, and the VBP helper's gate switches are 16 um. The wake deck states that the code is not waiting in the register.
+     - wake row at every corner
+   * - C5
+     - any machine whose kit is elsewhere: decks included the kit by an absolute path.
+     - low
+     - Decks take the kit from PDK_ROOT, and .ci/run fails at once without it.
+     - every CI run
+   * - C6
+     - CI on two cores: 242 CPU-minutes against a 120-minute limit.
+     - high
+     - The segments bench costs one cold solve a run, and the whole-circuit decks restore trtol (20 in the ramp, which reads only settled codes).
+     - the CPU time that .ci/run prints, given in README.md
+   * - C7
+     - a fresh machine: make test and make ramp needed pytest and matplotlib that only CI had installed.
+     - low
+     - Both targets install the measurements' packages where missing, and make ramp prints the logic's progress.
+     - make test and make ramp on a clean clone
+   * - C8
+     - the product top held the simulator's stand-in for the logic.
+     - low
+     - felspar_ramp.sp holds kit devices and an instance of ramp_logic, whose Icarus stand-in is benches/ramp_logic_cosim.inc.
+     - every whole-circuit bench

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the design was brought up, with its cause and the fix that is now in the netlists. The figures were read from bring-up runs of the decks in benches/ or of scratch decks, with `signoff sim` or plain ngspice, on the working tree between commits 63dc348 and 8d4e402, at tt unless a corner is named. They were not run again afterwards.
+Each entry is a failure met while the design was brought up, with its cause and the fix that is now in the netlists. The figures of the first group were read from bring-up runs of the decks in benches/ or of scratch decks, with `signoff sim` or plain ngspice, on the working tree between commits 63dc348 and 8d4e402, at tt unless a corner is named. They were not run again afterwards. The second group, under Corners and the drawn core, was met between commits d1a644e and 322eaa1 in the same way, on the schematic unless the extracted core is named.
 
 Follower gain too low
 ---------------------
@@ -66,3 +66,46 @@ Once the bias currents came down to their nominal values the input impedance ros
 Output leakage in power-down
 ----------------------------
 At ff_hot the output mirror passed its leakage into the load and the sleep current reached 2.64 uA. The output cascode's gate is now pulled to VDDA in power-down (1.32 uA).
+
+Corners and the drawn core
+==========================
+
+Operating points from the transient fallback
+--------------------------------------------
+At ss_cold and ss_hot, 19 of the 120 segment runs found their operating point only through ngspice's transient fallback. That run ends with the IREF node still charging through its 10 us source, and the segment currents were off by up to 0.5 uA. The drains of the wake helpers (help_pd, help_fd) were held only by off devices in run mode, and `noopiter` sent every solve straight into gmin stepping. Each helper drain now has a weak keeper in run mode, the wake NAND has its PDB_A device at the bottom of the stack so that the inner node is held low, and the segments bench reaches every state by one DC sweep from the state before, with twenty steps between states and `itl2` at 200. At a quarter step one ss_cold sample still fell back to a transient, and at a tenth the ff_hot runs fell back to gmin stepping at a dozen points each, which took them to two minutes. The segment and loop measurements refuse a log that shows the fallback.
+
+Segment runs too slow for the extracted core
+--------------------------------------------
+Each segment run solved 25 operating points from scratch, each through about 900 iterations of gmin stepping, 19 s a run on the schematic. The extracted core has 743 devices where the schematic had 60, which made every solve about four times slower. One DC sweep costs a single cold solve and a few Newton iterations a step. Its segment currents agree with the separate solves within 0.03 nA.
+
+Wake-up tail at ss_cold
+-----------------------
+The wake helpers passed their current to VBP and VBPF through a 4 um NMOS switch. At ss_cold its gate at 1.08 V stood barely a threshold above lines near 0.55 V, so the VBPF helper could not hold its line. VBPF ended the pulse 54 mV low, and the NMOS bias lines fed from it settled with a time constant near 100 ns, for a wake-up of 359 ns. Each drain switch is now a transmission gate of two 20 um devices, and wake-up at ss_cold fell to 240 ns.
+
+Wake-up after the array resize
+------------------------------
+With the 2 x 4 um unit the VBP helper's gate carries about 29 pF. Its 2 um gate switches let it lag behind VBP, so the helper sinks dragged VBP 137 mV low and the output overshot by 248 LSB (496 ns at tt). The gate switches are now 16 um wide, and the cascode stayed 0.8 um wide, since a 2 um cascode slowed VBPC.
+
+Sleep current from the helper keepers
+-------------------------------------
+The keepers held the helper drains at VDDA in power-down too, so the leakage of the helper sinks flowed at the full supply, 2.47 uA at ff_hot. The keepers now open in power-down through a series device on pd_a, which brought the sleep current to 1.44 uA.
+
+Rising step tail
+----------------
+A full-scale rising step left a one-sided tail with a time constant near 30 ns at tt, while the falling step settled in 20 ns. Two kicks reached VBP, whose replica diode recovers slowly, and the array current carries a VBP error to the output only at code 255. With the dump at VSS, a cell's node_c sat 20 mV higher when steered than when dumped, so a full-scale step moved all 255 cascode drains at once and kicked VBPC and VBP. The dump node is now held near the summing-node level by a diode-connected NMOS (44.6 to 35.6 ns at tt). The output stage's drains also swing at every step, and through its sinks and floor cascode they kicked VBNS and IREF, which bias the array replica sink. The output stage now has a reference stack of its own (VBNO, VBNOC) fed from a VBPF unit, and the step settled in 29.7 ns at tt, 34.9 ns at ss_cold and 38.9 ns at ss_hot. The follower's level shift was not the cause: an ideal source in its place left the tail unchanged.
+
+Array mismatch
+--------------
+The kit draws one width (4 nm) and one length (2 nm) for each instance whatever its m, so a cell drawn as one device with m carries an error of 4 nm / W that does not average. The 0.8 x 2.5 um unit gave a 16-unit cell a sigma of 0.66 %. The 2 x 4 um unit gives 0.32 %, and the array alone reaches an INL of 0.27 LSB worst of 30 at tt and 0.29 at ss_cold.
+
+Output path bow
+---------------
+Once the array was halved, the output path decided the segment INL. Its bow at code 128 had a sigma of 0.33 LSB at tt, 0.21 from the M5 copy and 0.23 from the output mirror. At 80 um, M3 and M5 sat 20 to 60 mV inside triode at full scale at tt, ss_hot and ff_hot, and their mismatch bent the copy. Doubling both brought the copy's part to 0.07 LSB at tt and ss_hot and 0.08 at ss_cold, at a cost of 3 deg of follower margin. In the output mirror a threshold offset bends the ramp through the change of gm over its 6.5 to 1 current range. The bow falls as the length grows, while the pole at code 0 grows as its square, and at 1 um the IOUT node drops 60 mV and puts the M5 cascode in triode at ss_cold. The mirror is now 0.3 um long (0.25 to 0.20 LSB sigma), with its pole at 4.3 ns at ss_hot and code 0. A self-cascoded level-shift sink halved the systematic bow but coupled the step into VBNS, and was taken out.
+
+Ramp transient time
+-------------------
+ngspice cuts trtol to 1 whenever XSPICE devices are present, here the logic's bridges. With the default of 7 restored the schematic ramp at tt took 427 s instead of 655 s, and at 20 it took 301 s with every sampled code within 0.2 uV. The ramp deck uses 20, since it reads only settled codes, and the step, wake and sleep decks use 7.
+
+Layout
+------
+The rule deck grows a buried n-layer from any well wider than 3 um, whose edge clipped the switch wells' own ties (NBL.a), so each switch well reaches 1.3 um beyond its tie. Array rows about 84 um long were tied to VDDA only at their ends, beyond the 20 um latch-up distance (LU.a), so every unit has a well tie over its source. LVS first found 549 PMOS against 77, because each drawn unit had a node_s of its own, while a cell drawn as one device with m has one. Each cell's node_s is now joined in the layout, which puts up to 334 fF on it.
