@@ -29,12 +29,17 @@ cload OUT 0 1p
 .control
 set num_threads=1
 * the logic's bridges make ngspice cut trtol to 1; the analog edges set the step, so the default is restored
-option method=gear reltol=1e-4 xtrtol=7
+* every node gets 1e12 ohm to ground: from the power-down state at tt and ss_cold
+* the transient crawled without it (over 4 minutes for 300 ns against 90 s), and
+* it leaks at most 1.3 pa from each node
+option method=gear reltol=1e-4 xtrtol=7 rshunt=1e12
 save i(vdda) v(OUT)
 shell cp $ROOT/build/rtl/ramp_logic.vvp .
-tran 1n 1000n 0 10n
-meas tran analog avg i(vdda) from=800n to=1000n
-meas tran out_level avg v(OUT) from=800n to=1000n
+* the transient starts from the power-down operating point, so four clock periods
+* of it hold the sleeping state, and the last four are averaged
+tran 1n 400n 0 10n
+meas tran analog avg i(vdda) from=200n to=400n
+meas tran out_level avg v(OUT) from=200n to=400n
 let ivdda = -analog*1e6
 let out_mv = out_level*1e3
 echo "ivdda_ua = $&ivdda"

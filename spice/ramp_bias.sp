@@ -109,9 +109,11 @@ xhelp_pw VBP wake help_pd VSS sg13_lv_nmos w=20u l=0.13u
 xhelp_pwp VBP wake_b help_pd VDDA sg13_lv_pmos w=20u l=0.13u
 * holds the helper drain at vdda between pulses in run mode, since off devices
 * alone leave it without a dc level; weak, so it cannot lift vbp at the end of a
-* pulse, and open in power-down, where the sink's leakage would otherwise flow
+* pulse; in power-down it goes to vss instead, where only the long helper leaks
+* (60 na at ff_hot) and not the sink (1.3 ua)
 xhelp_pk help_pd wake help_pk_mid VDDA sg13_lv_pmos w=0.15u l=2u
 xhelp_pk_run help_pk_mid pd_a VDDA VDDA sg13_lv_pmos w=0.15u l=2u
+xhelp_pk_sleep help_pd pd_a VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * vbpf helper, ten units, wired the same way
 xhelp_f help_fd help_fg VDDA VDDA sg13_lv_pmos w=16u l=1u m=10
@@ -123,6 +125,7 @@ xhelp_fw VBPF wake help_fd VSS sg13_lv_nmos w=20u l=0.13u
 xhelp_fwp VBPF wake_b help_fd VDDA sg13_lv_pmos w=20u l=0.13u
 xhelp_fk help_fd wake help_fk_mid VDDA sg13_lv_pmos w=0.15u l=2u
 xhelp_fk_run help_fk_mid pd_a VDDA VDDA sg13_lv_pmos w=0.15u l=2u
+xhelp_fk_sleep help_fd pd_a VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * wire estimates
 cw_vbp VBP VDDA 50f
