@@ -21,10 +21,13 @@ xm1c X VBNF node_1 VSS sg13_lv_nmos w=80u l=0.3u
 
 * level shift, keeps m1 and its cascode out of triode at ff_hot
 xshift X GX VSS rppd w=1u l=145u
-xbypass X GX cap_cmim w=30u l=30u
+* about 3 pf against the 1.8 pf of the m3 and m5 gates, so a step passes the
+* shift at nearly full gain; at 1.35 pf the slow part left the extracted step at
+* ss_cold 52 ns long
+xbypass X GX cap_cmim w=45u l=45u
 xsink GX VBNS VSS VSS sg13_lv_nmos w=2u l=1u m=2
 
-* dominant pole, about 60 degrees at tt
+* dominant pole, about 57 degrees at tt
 xcomp X VSS cap_cmim w=16u l=16u
 
 * m3 sinks ib plus the array current, m5 copies half of it
