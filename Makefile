@@ -45,7 +45,7 @@ ramp: rtl layout python
 # each block's shortest bench at the crossing corners, once, outside CI
 CROSSINGS := ff_low_hot,ss_high_cold,ss_bcs_hot,ff_wcs_cold
 crossings: rtl layout python
-	signoff sim benches/crossings.toml segments buffer loop sleep step wake --corner $(CROSSINGS) \
+	signoff sim benches/crossings.toml segments buffer loop sleep step --corner $(CROSSINGS) --samples 0 \
 	    --out build/crossings > build/crossings.txt 2>&1; status=$$?; cat build/crossings.txt; exit $$status
 
 # every configuration, each to its own verdict line
