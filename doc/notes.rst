@@ -88,7 +88,7 @@ With the 2 x 4 um unit the VBP helper's gate carries about 29 pF. Its 2 um gate 
 
 Sleep current from the helper keepers
 -------------------------------------
-The keepers held the helper drains at VDDA in power-down too, so the leakage of the helper sinks flowed at the full supply, 2.47 uA at ff_hot. The keepers now open in power-down through a series device on pd_a, which brought the sleep current to 1.44 uA.
+The keepers held the helper drains at VDDA in power-down too, so the leakage of the helper sinks flowed at the full supply, 2.47 uA at ff_hot. Opening the keepers in power-down brought it to 1.44 uA, but left the helper drains held by leakage alone, and from that state the sleep and wake transients at tt and ss_cold crawled (over 4 minutes for 300 ns of sleep, against 58 s). The drains are now pulled to VSS in power-down, where the sinks see no voltage and the long helpers leak about 80 nA at ff_hot, and the two decks that start from power-down give every node 1e12 Ohm to ground (88 s for the same 300 ns). The sleep current at ff_hot is 1.75 uA on the extracted core.
 
 Rising step tail
 ----------------
@@ -109,3 +109,58 @@ ngspice cuts trtol to 1 whenever XSPICE devices are present, here the logic's br
 Layout
 ------
 The rule deck grows a buried n-layer from any well wider than 3 um, whose edge clipped the switch wells' own ties (NBL.a), so each switch well reaches 1.3 um beyond its tie. Array rows about 84 um long were tied to VDDA only at their ends, beyond the 20 um latch-up distance (LU.a), so every unit has a well tie over its source. LVS first found 549 PMOS against 77, because each drawn unit had a node_s of its own, while a cell drawn as one device with m has one. Each cell's node_s is now joined in the layout, which puts up to 334 fF on it.
+
+Wake-up tail from the level shift
+---------------------------------
+The larger level-shift bypass (45 x 45 um) brought the extracted step within 40 ns but lengthened wake-up. A wake run at ss_cold with the nodes saved showed X still 122 mV low at 400 ns and recovering with a 140 ns time constant. The bypass capacitor charges through the 37 kOhm level-shift resistor after power-down, and its charging current is taken from M1's share at X, so M3 and with it M5 carry it to the output (17 mV at 400 ns). A third of the resistance at three times the current brought ss_cold to 248 ns on the schematic, but ff_hot stayed at 374 ns, the step at ss_cold grew to 44 ns and the loop bench found no crossover at code 255, so that change was not taken. The wake-up row stays open.
+
+Crossing runs
+-------------
+`make crossings` ran the segments (without mismatch), buffer, loop, sleep and step benches once on the extracted core at four crossing corners: ff, 1.08 V, 85 C (ff_low_hot); ss, 1.32 V, -20 C (ss_high_cold); ss with bcs passives at 1.08 V and 85 C (ss_bcs_hot); ff with wcs passives at 1.32 V and -20 C (ff_wcs_cold). The segment rows ran with VDDD at 1.08 V and at 1.32 V at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ff_low_hot
+     - ss_high_cold
+     - ss_bcs_hot
+     - ff_wcs_cold
+   * - segment INL without mismatch (LSB)
+     - 0.359
+     - 0.076
+     - 0.177
+     - 0.070
+   * - segment DNL without mismatch (LSB)
+     - 0.010
+     - 0.002
+     - 0.005
+     - 0.002
+   * - input impedance (Ohm)
+     - 15.0
+     - 7.9
+     - 15.3
+     - 7.6
+   * - phase margin (deg)
+     - 59.2
+     - 55.8
+     - 58.2
+     - 56.1
+   * - full-scale step (ns)
+     - 30.4
+     - 30.1
+     - 35.2
+     - 25.8
+   * - sleep current (uA)
+     - 1.38
+     - no figure
+     - 0.090
+     - 0.191
+
+Every block kept working and met its rows where a figure came out. The sleep bench at ss_high_cold stopped with 'timestep too small' 18 ps into its transient, for both VDDD levels, and is listed in signoff/pending. The segment INL without mismatch at ff_low_hot is five times that of the other crossings, a systematic bow that leaves 0.44 LSB for mismatch there. It was not traced further.
+
+Rows still open
+---------------
+The segment INL row was attacked three times. Units of 2 x 4 um halved the cell sigma (array alone 0.77 to 0.27 LSB worst at tt on the schematic). The output mirror went to 0.3 um and the floor cascode to one unit (mirror part of the bow 0.25 to 0.20 LSB sigma). M3 and M5 were doubled (copy part 0.21 to 0.07 LSB sigma). On the extracted core the row still misses at every corner, and one sample (18) is worst at all four, which points at the output mirror's part of the bow. Its cure (a longer mirror with the IOUT headroom to carry it, or a mirror nearer weak inversion) costs the speed at code 0 and the M5 cascode's headroom at ss_cold.
+
+The wake-up row was attacked three times. Wide transmission gates for the helper drains brought ss_cold from 359 to 240 ns on the schematic. After the array resize, 16 um helper gate switches brought tt back from 496 to 212 ns. A lower-resistance level shift (above) mended ss_cold but not ff_hot, and was not taken.

@@ -109,8 +109,8 @@ xhelp_pw VBP wake help_pd VSS sg13_lv_nmos w=20u l=0.13u
 xhelp_pwp VBP wake_b help_pd VDDA sg13_lv_pmos w=20u l=0.13u
 * holds the helper drain at vdda between pulses in run mode, since off devices
 * alone leave it without a dc level; weak, so it cannot lift vbp at the end of a
-* pulse; in power-down it goes to vss instead, where only the long helper leaks
-* (60 na at ff_hot) and not the sink (1.3 ua)
+* pulse; in power-down it goes to vss instead, so the sink, which leaked 1.3 ua
+* at ff_hot with vdda across it, sees none
 xhelp_pk help_pd wake help_pk_mid VDDA sg13_lv_pmos w=0.15u l=2u
 xhelp_pk_run help_pk_mid pd_a VDDA VDDA sg13_lv_pmos w=0.15u l=2u
 xhelp_pk_sleep help_pd pd_a VSS VSS sg13_lv_nmos w=0.3u l=0.13u
