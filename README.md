@@ -1,11 +1,11 @@
 # Felspar-Ramp
 
-Felspar-Ramp is an 8-bit, 20 MS/s current-steering ramp DAC for the column-parallel single-slope converters of an image sensor, in IHP SG13G2 on the 1.2 V sg13_lv devices. A segmented PMOS cascode array (fifteen unary cells of 16 units and binary cells of 8, 4, 2 and 1) steers its current into a summing node that a flipped-voltage-follower current buffer holds near 0.35 V, so every source sees the same drain voltage at every code. The buffer's NMOS mirror is folded through a PMOS cascode mirror with a gain-boosted output cascode into a kit rppd load, which drives the 1 pF of the column comparators. The ramp runs from a pedestal of about 0.1 V over a 0.5 V full scale. The DAC sleeps between rows and wakes within a few hundred nanoseconds.
+Felspar-Ramp is an 8-bit, 20 MS/s current-steering ramp DAC for the column-parallel single-slope converters of an image sensor, in IHP SG13G2 on the 1.2 V sg13_lv devices. A segmented PMOS cascode array (fifteen unary cells of 16 units and binary cells of 8, 4, 2 and 1) steers its current into a summing node that a flipped-voltage-follower current buffer holds near 0.35 V, so every source sees the same drain voltage at every code. Cells that are not steered into the summing node go to a dump node held at about the same level. The buffer's NMOS mirror is folded through a PMOS cascode mirror with a gain-boosted output cascode into a kit rppd load, which drives the 1 pF of the column comparators. The ramp runs from a pedestal of about 0.1 V over a 0.5 V full scale. The DAC sleeps between rows and wakes within a few hundred nanoseconds.
 
 ```
  CODE,CLK,RST_N        seg[18:0]                     SUM ~0.35 V          IOUT                 OUT
  --> ramp_logic --> 19 x ramp_driver --> ramp_core: array -> switches -> follower --> ramp_output --> rppd || 1 pF
-                                            ^  VBP, VBPC           DUMP ^  VBN, VBNF, VBNC,  ^ VBPF, VBNS
+                                            ^  VBP, VBPC           DUMP ^  VBN, VBNF, VBNC,  ^ VBPF, VBNO, VBNOC
  IREF, PD ----------------------------> ramp_bias ------------------------ VBNK, VBPF -------+
 ```
 
@@ -23,45 +23,60 @@ Felspar-Ramp is an 8-bit, 20 MS/s current-steering ramp DAC for the column-paral
 | CODE[7:0] | in | VDDD logic | binary code |
 | OUT | out | about 0.1 to 0.6 V at tt | ramp into the 1 pF comparator line |
 
+## Drawn core
+
+ramp_core (the unit array, the switch pairs and the follower) is drawn by layout/ramp_core.py from the kit's PCells. The 255 units and their cascodes sit in an 18 by 18 grid inside a ring of dummies. Each unary cell is four quarter-turn groups of four units with equal first and second moments, so linear and quadratic gradients cancel, and the binary cells are at the centre. The switch pairs sit in their own n-wells beside the array, and M3 and M5 are interdigitated between dummies with their cascodes laid out the same way. The block is DRC clean with the kit's KLayout deck and matches its schematic in LVS, and every bench simulates its capacitance-only extraction. The GDS is built by `make layout` and is never committed.
+
+![ramp_core layout](layout/ramp_core.png)
+
 ## Results
 
-Figures from the schematic (no layout is drawn yet), made by `.ci/run` (`make check`, which runs `signoff run signoff/felspar_ramp.toml`) on a clean clone of commit 06fd0ba. Worst of the four corners (tt; ss_hot and ss_cold at 1.08 V, 85 C and -20 C; ff_hot at 1.32 V, 85 C) and, where the row asks for it, of 30 fixed-seed mismatch samples.
+Figures from `.ci/run` (`make check`) on a clean clone of commit 445ff66. Every bench simulates ramp_core from its capacitance-only extraction and the other blocks from their schematics with estimated wire loads. The corners are tt; ss_hot and ss_cold at 1.08 V, 85 C and -20 C with wcs passives; ff_hot at 1.32 V and 85 C with bcs passives. Segment rows take the worst of 30 fixed-seed mismatch samples.
 
-| row | limit | tt | worst | where | status |
-|---|---|---|---|---|---|
-| segment INL (output path included) | at most 0.8 LSB | 1.01 | 3.44 | ss_cold, sample 26 | pending |
-| segment DNL | at most 0.5 LSB | 0.47 | 5.66 | ss_cold, sample 9 | pending |
-| input impedance at 10 MHz | at most 25 Ohm | 12.3 | 18.1 | ss_hot | met |
-| phase margin, every local loop | at least 45 deg | 63.6 | 61.9 | ss_cold | met |
-| full-scale step to 0.5 LSB | at most 40 ns | 44.6 | 62.4 | ss_cold | pending |
-| wake-up to 1 LSB | at most 300 ns | 206 | 352 | ss_cold | pending |
-| power-down current | at most 2 uA | 0.06 | 1.32 | ff_hot | met |
-| active power, full ramp | at most 0.9 mW | 0.845 | | tt only | met |
-| whole-ramp INL | at most 0.8 LSB | 0.080 | | tt only | met |
-| whole-ramp DNL | at most 0.5 LSB | 0.011 | 0.142 | ss_cold | met |
+| row | limit | tt | ss_hot | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|
+| segment INL (output path included), LSB | at most 0.8 | 0.93 | 0.96 | 1.08 | 1.01 | pending |
+| segment DNL, LSB | at most 0.5 | 0.17 | 0.15 | 0.19 | 0.16 | met |
+| input impedance at 10 MHz, Ohm | at most 25 | 10.3 | 14.8 | 8.7 | 14.4 | met |
+| phase margin, every local loop, deg | at least 45 | 56.8 | 58.2 | 56.1 | 58.9 | met |
+| full-scale step to 0.5 LSB, ns | at most 40 | 29.8 | 37.5 | 33.9 | 25.7 | met |
+| wake-up to 1 LSB, ns | at most 300 | 247 | 204 | 527 | 382 | pending |
+| power-down current on VDDA, uA | at most 2 | 0.069 | 0.090 | 0.005 | 1.75 | met |
+| active power over a full ramp, mW | at most 0.9 | 0.859 | | | | met |
+| whole-ramp INL, LSB | at most 0.8 | 0.077 | | | | met |
+| whole-ramp DNL, LSB | at most 0.5 | 0.048 | 0.067 | 0.514 | 0.278 | pending |
 
-The segment rows use the nineteen cell currents into the held summing node and the output path's transfer at codes 0, 64, 128, 192 and 255, both from the same operating point and mismatch sample. The whole ramp is the complete circuit with its logic running in Icarus through ngspice's d_cosim, 13.5 us at 20 MS/s, one ngspice thread, about 9 minutes at tt. Power counts VDDA and VDDD over the ramp; the logic's own register and decoder draw nothing in the cosimulation, so only its output buffers, the clock tree and the drivers are in the VDDD figure. The rows not yet met, the model, the logic's benches and flow, and the layout are listed in signoff/pending.
+The project's own rows were met in the same run: the power-down current at ff_hot with VDDD at 1.08 V (1.75 uA), and the segment rows without mismatch with the supplies apart (INL 0.35 LSB at ff_hot with VDDD at 1.08 V, 0.12 LSB at ss_cold with VDDD at 1.32 V). signoff/ramp_core.toml signs off the drawn core in the same run with SIGNOFF PASS: DRC clean, LVS matched, 46,795 um2 drawn, its input impedance 14.8 Ohm worst, and its planted layout fault caught by LVS. The whole-circuit fault (the level-shift bypass left out of schematic and layout) is caught by the stability row.
+
+The segment rows use the nineteen cell currents into the held summing node and the output path's transfer at codes 0, 64, 128, 192 and 255, all from one DC sweep in one mismatch sample. The array alone reaches 0.25 to 0.31 LSB INL worst of 30, so the open INL row is the output path's. The whole ramp is the complete circuit with its logic running in Icarus through ngspice's d_cosim, 13.5 us at 20 MS/s from 400 ns after power-down is released, so at ss_cold its first codes still carry the wake-up tail, which is what the whole-ramp DNL there shows. Power counts VDDA and VDDD over the ramp; the logic's own register and decoder draw nothing in the cosimulation, so only its output buffers, the clock tree and the drivers are in the VDDD figure.
+
+That run took 1584 s of wall time and 151.7 CPU-minutes on 8 cores. One extracted ramp takes about 13 CPU-minutes, a wake-up run about 6 and a segment sample about 14 s. The rows not met, the CPU time over its 150-minute aim, the model, the logic's benches and flow, and a crossing run that did not complete are listed in signoff/pending, and their attempts in doc/notes.rst.
 
 ## Sign-off
 
-The project needs the `signoff` command, installed on the machine and described by `signoff help`. It runs the benches in benches/ at the corners of signoff/felspar_ramp.limits.toml, an exact copy of the locked limits, and holds each figure to its row. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists every row not yet met with its reason and best figure, and every part of the specification not built yet.
+The project needs the `signoff` command, installed on the machine and described by `signoff help`. It runs the benches in benches/ at the corners of signoff/felspar_ramp.limits.toml, an exact copy of the locked limits, and holds each figure to its row. signoff/ramp_core.toml signs off the drawn core alone (DRC, LVS, extraction, its input impedance at the four corners and a planted layout fault). Only the last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists every row not yet met with its reason and best figure, and every part of the specification not built yet.
 
-The test command is `make check`: the measurement tests, then `signoff run signoff/felspar_ramp.toml` whole. `.ci/run` installs what it needs and runs it. On this 8-core machine the whole CI run of commit 06fd0ba took 1125 s.
+The test command is `make check`: the measurement tests, then `signoff run` whole on each configuration in signoff/. `.ci/run` installs what it needs, runs it, and prints its wall and CPU time.
 
 ## Use
 
-On a fresh machine with the kit, ngspice, Icarus and signoff:
+On a fresh machine with the kit (PDK_ROOT), ngspice, Icarus, KLayout's Python module and signoff:
 
-    make ramp    # the whole circuit at tt: a full 20 MS/s ramp, its INL, DNL and power, and build/ramp_tt.png
-    make test    # the measurement tests
+    make test       # the measurement tests, installing numpy, pytest and matplotlib where missing
+    make ramp       # the whole circuit at tt: a full 20 MS/s ramp, its INL, DNL and power, and build/ramp_tt.png
+    make layout     # build/layout/ramp_core.gds; make layout-plot redraws layout/ramp_core.png
+    make crossings  # each block's shortest bench at the crossing corners of benches/crossings.toml, once
+
+`make ramp` prints a line each time the code's four MSBs change, taken from the run log while ngspice runs.
 
 | folder | contents |
 |---|---|
-| spice/ | one block a file: ramp_bias, ramp_core (array, switches and follower), ramp_output, ramp_driver, and the top felspar_ramp |
+| spice/ | one block a file: ramp_bias, ramp_core (array, switches and follower), ramp_output, ramp_driver, and the top felspar_ramp, which holds kit devices and an instance of ramp_logic |
 | rtl/ | the segment decoder and retiming register, and the wrapper that ngspice's d_cosim runs in Icarus |
-| benches/ | one ngspice deck for each figure |
-| meas/ | linearity, ramp sampling, settling and plots in Python, with their tests in tests/ |
-| signoff/ | the configuration, the copy of the locked limits, and the pending list |
+| layout/ | the klayout.db script of ramp_core, its plot script and the plot |
+| benches/ | one ngspice deck for each figure, the includes they share (the logic's Icarus stand-in among them), and the crossing corners |
+| meas/ | linearity, ramp sampling, settling, the converged-log check and plots in Python, with their tests in tests/ |
+| signoff/ | the two configurations, the copy of the locked limits, and the pending list |
 | doc/ | design review and design notes |
 
 The Python measurements need numpy; the tests need pytest and the plots matplotlib.
