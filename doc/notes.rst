@@ -159,6 +159,46 @@ Crossing runs
 
 Every block kept working and met its rows where a figure came out. The sleep bench at ss_high_cold stopped with 'timestep too small' 18 ps into its transient, for both VDDD levels, and is listed in signoff/pending. The segment INL without mismatch at ff_low_hot is five times that of the other crossings, a systematic bow that leaves 0.44 LSB for mismatch there. It was not traced further.
 
+Linearity budget
+----------------
+The table splits the segment INL of the CI run of commit 445ff66 (`.ci/run`, extracted core, 30 samples a corner) into the array alone, read from each sample's segment currents without the output path (`python3 -m meas.linearity segments RUN/segments.txt`), and the output path's bow at code 128. The path's bow is split by the IOUT column of each sample's path file into the M5 copy (IOUT against the summed segment currents) and the output stage (OUT against IOUT).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - INL through the path, worst (LSB)
+     - array alone, worst / median (LSB)
+     - path bow at code 128, sigma / mean (LSB)
+     - M5 copy, sigma (LSB)
+     - output stage, sigma (LSB)
+   * - tt
+     - 0.93
+     - 0.28 / 0.15
+     - 0.21 / -0.11
+     - 0.08
+     - 0.21
+   * - ss_hot
+     - 0.96
+     - 0.25 / 0.13
+     - 0.22 / -0.16
+     - 0.08
+     - 0.21
+   * - ss_cold
+     - 1.08
+     - 0.31 / 0.16
+     - 0.25 / -0.12
+     - 0.09
+     - 0.25
+   * - ff_hot
+     - 1.01
+     - 0.25 / 0.13
+     - 0.20 / -0.33
+     - 0.09
+     - 0.18
+
+The plan's budget was 0.4 LSB worst for the random part and 0.15 LSB for the systematic output path. The array now meets its share, and the output stage's mismatch bow (about 0.2 LSB sigma, so near 0.5 LSB in the worst of 30) and its systematic bow at ff_hot (-0.33 LSB mean) do not.
+
 Rows still open
 ---------------
 The segment INL row was attacked three times. Units of 2 x 4 um halved the cell sigma (array alone 0.77 to 0.27 LSB worst at tt on the schematic). The output mirror went to 0.3 um and the floor cascode to one unit (mirror part of the bow 0.25 to 0.20 LSB sigma). M3 and M5 were doubled (copy part 0.21 to 0.07 LSB sigma). On the extracted core the row still misses at every corner, and one sample (18) is worst at all four, which points at the output mirror's part of the bow. Its cure (a longer mirror with the IOUT headroom to carry it, or a mirror nearer weak inversion) costs the speed at code 0 and the M5 cascode's headroom at ss_cold.
