@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the design was brought up, with its cause and the fix that is now in the netlists. The figures of the first group were read from bring-up runs of the decks in benches/ or of scratch decks, with `signoff sim` or plain ngspice, on the working tree between commits 63dc348 and 8d4e402, at tt unless a corner is named. They were not run again afterwards. The second group, under Corners and the drawn core, was met between commits d1a644e and 322eaa1 in the same way, on the schematic unless the extracted core is named.
+Each entry is a failure met while the design was brought up, with its cause and the fix that is now in the netlists. The figures of the first group were read from bring-up runs of the decks in benches/ or of scratch decks, with `signoff sim` or plain ngspice, on the working tree between commits 63dc348 and 8d4e402, at tt unless a corner is named. They were not run again afterwards. The second group, under Corners and the drawn core, was met between commits d1a644e and 445ff66 in the same way, on the schematic unless the extracted core is named.
 
 Follower gain too low
 ---------------------
