@@ -50,7 +50,7 @@ The project's own rows were met in the same run: the power-down current at ff_ho
 
 The segment rows use the nineteen cell currents into the held summing node and the output path's transfer at codes 0, 64, 128, 192 and 255, all from one DC sweep in one mismatch sample. The array alone reaches 0.25 to 0.31 LSB INL worst of 30, so the open INL row is the output path's. The whole ramp is the complete circuit with its logic running in Icarus through ngspice's d_cosim, 13.5 us at 20 MS/s from 400 ns after power-down is released, so at ss_cold its first codes still carry the wake-up tail, which is what the whole-ramp DNL there shows. Power counts VDDA and VDDD over the ramp; the logic's own register and decoder draw nothing in the cosimulation, so only its output buffers, the clock tree and the drivers are in the VDDD figure.
 
-That run took 1584 s of wall time and 151.7 CPU-minutes on 8 cores, and the runs of commits 28e858c and 78db1a1, with the same decks and the same verdicts, 1576 s and 146.8 CPU-minutes, and 1874 s and 171.2 CPU-minutes. One extracted ramp takes about 13 CPU-minutes, a wake-up run about 6 and a segment sample about 14 s. The rows not met, the CPU time, which misses its 150-minute aim in two of three runs, the model, the logic's benches and flow, and a crossing run that did not complete are listed in signoff/pending, and their attempts in doc/notes.rst.
+That run took 1584 s of wall time and 151.7 CPU-minutes on 8 cores, and the runs of commits 28e858c and 78db1a1, with the same decks and the same figures, 1576 s and 146.8 CPU-minutes, and 1874 s and 171.2 CPU-minutes. One extracted ramp takes about 13 CPU-minutes, a wake-up run about 6 and a segment sample about 14 s. The rows not met, the CPU time, which misses its 150-minute aim in two of three runs, the model, the logic's benches and flow, and a crossing run that did not complete are listed in signoff/pending, and their attempts in doc/notes.rst.
 
 ## Sign-off
 
