@@ -5,15 +5,61 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RAMP_OUT := build/signoff/felspar_ramp.sim.ramp
 RAMP_RUN := $(RAMP_OUT)/spec/ramp/tt
 
-.PHONY: all rtl layout layout-plot python test ramp crossings signoff check clean
+.PHONY: all rtl model logic-bench reset-bench reset-gate model-linearity layout layout-plot python test ramp crossings signoff check clean
 
-all: rtl layout
+all: rtl model layout
 
 rtl: build/rtl/ramp_logic.vvp
 
 build/rtl/ramp_logic.vvp: rtl/ramp_logic.sv rtl/ramp_logic_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+# real-number model and the logic's testbenches
+MODEL := rtl/ramp_logic.sv model/felspar_ramp_model.sv
+
+model: build/model/ramp_tb.vvp build/model/logic_tb.vvp build/model/reset_tb.vvp
+
+build/model/ramp_tb.vvp: $(MODEL) model/ramp_tb.sv
+	mkdir -p build/model
+	iverilog -g2012 -o $@ $^
+
+build/model/logic_tb.vvp: $(MODEL) model/logic_tb.sv
+	mkdir -p build/model
+	iverilog -g2012 -o $@ $^
+
+build/model/reset_tb.vvp: rtl/ramp_logic.sv model/reset_tb.sv
+	mkdir -p build/model
+	iverilog -g2012 -o $@ $^
+
+logic-bench: build/model/logic_tb.vvp
+	vvp -n $<
+
+reset-bench: build/model/reset_tb.vvp
+	vvp -n $<
+
+# the reset test on a gate netlist of the logic, by default yosys's own mapping
+# to the kit's cells; GATE_NETLIST can name another, such as the routed one
+LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+GATE_NETLIST ?= build/model/ramp_logic_gate.v
+
+build/model/ramp_logic_gate.v: rtl/ramp_logic.sv
+	mkdir -p build/model
+	yosys -q -p "read_slang $<; synth -top ramp_logic -flatten; dfflibmap -liberty $(LIBERTY); \
+	    abc -liberty $(LIBERTY); opt_clean; write_verilog -noattr $@"
+
+# icarus stops at the kit's ifnone edge paths, so the cells are read without
+# their specify blocks, and the flops' delayed inputs are joined to the pins
+build/model/sg13g2_cells.v: $(CELL_VERILOG)/sg13g2_stdcell.v
+	mkdir -p build/model
+	sed -e '/^[[:space:]]*specify/,/^[[:space:]]*endspecify/d' -e 's/delayed_//g' $< > $@
+
+build/model/reset_gate.vvp: $(GATE_NETLIST) build/model/sg13g2_cells.v model/reset_tb.sv
+	iverilog -g2012 -o $@ $^ $(CELL_VERILOG)/sg13g2_udp.v
+
+reset-gate: build/model/reset_gate.vvp
+	vvp -n $<
 
 # the drawn core; rebuilt on every call, since it takes about a second
 layout:
@@ -47,6 +93,17 @@ CROSSINGS := ff_low_hot,ss_high_cold,ss_bcs_hot,ff_wcs_cold
 crossings: rtl layout python
 	signoff sim benches/crossings.toml segments buffer loop sleep step --corner $(CROSSINGS) --samples 0 \
 	    --out build/crossings > build/crossings.txt 2>&1; status=$$?; cat build/crossings.txt; exit $$status
+
+# the model's ramp for every mismatch sample of the segments bench, outside CI;
+# about 28 CPU-minutes at the four corners with 30 samples each
+MODEL_CORNERS ?= tt,ss_hot,ss_cold,ff_hot
+MODEL_SAMPLES ?= 30
+model-linearity: build/model/ramp_tb.vvp layout python
+	signoff sim $(CONFIG) segments --corner $(MODEL_CORNERS) --samples $(MODEL_SAMPLES) -j 2 \
+	    --out build/model-linearity > build/model-linearity.txt 2>&1; status=$$?; \
+	    cat build/model-linearity.txt; exit $$status
+	$(PYTHON) -m model.linearity build/model-linearity --vvp build/model/ramp_tb.vvp \
+	    --table build/model-linearity/table.txt
 
 # every configuration, each to its own verdict line
 signoff: rtl layout
