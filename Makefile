@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RAMP_OUT := build/signoff/felspar_ramp.sim.ramp
 RAMP_RUN := $(RAMP_OUT)/spec/ramp/tt
 
-.PHONY: all rtl model logic-bench reset-bench reset-gate model-linearity layout layout-plot python test ramp crossings signoff check clean
+.PHONY: all rtl model logic-bench reset-bench reset-gate logic-gate model-linearity layout layout-plot python test ramp crossings signoff check clean
 
 all: rtl model layout
 
@@ -38,8 +38,8 @@ logic-bench: build/model/logic_tb.vvp
 reset-bench: build/model/reset_tb.vvp
 	vvp -n $<
 
-# the reset test on a gate netlist of the logic, by default yosys's own mapping
-# to the kit's cells; GATE_NETLIST can name another, such as the routed one
+# the reset test and the logic testbench on a gate netlist of the logic, by default
+# yosys's own mapping to the kit's cells; GATE_NETLIST can name another, such as the routed one
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 GATE_NETLIST ?= build/model/ramp_logic_gate.v
@@ -59,6 +59,12 @@ build/model/reset_gate.vvp: $(GATE_NETLIST) build/model/sg13g2_cells.v model/res
 	iverilog -g2012 -o $@ $^ $(CELL_VERILOG)/sg13g2_udp.v
 
 reset-gate: build/model/reset_gate.vvp
+	vvp -n $<
+
+build/model/logic_gate.vvp: $(GATE_NETLIST) build/model/sg13g2_cells.v model/felspar_ramp_model.sv model/logic_tb.sv
+	iverilog -g2012 -o $@ $^ $(CELL_VERILOG)/sg13g2_udp.v
+
+logic-gate: build/model/logic_gate.vvp
 	vvp -n $<
 
 # the drawn core; rebuilt on every call, since it takes about a second

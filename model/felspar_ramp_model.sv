@@ -20,7 +20,7 @@ module felspar_ramp_model (
     real zin_ohm;                       // buffer: summing-node impedance
     real sum_v;                         // buffer: summing-node level at code 0
     real tau_ns;                        // step: output settling time constant
-    real driver_ns = 1.35;              // step: clk falling edge to the switches
+    real driver_ns;                     // step: clk falling edge to the switches
     real wake_ns;                       // wake: recovery after pd falls
 
     // typical values
@@ -199,6 +199,7 @@ module felspar_ramp_model (
     endfunction
 
     // power-down and wake-up
+    // pd low from time 0 counts as a release at time 0
     real released_ns = 0.0;
 
     always @(negedge pd)
