@@ -204,3 +204,38 @@ Rows still open
 The segment INL row was attacked three times. Units of 2 x 4 um halved the cell sigma (array alone 0.77 to 0.27 LSB worst at tt on the schematic). The output mirror went to 0.3 um and the floor cascode to one unit (mirror part of the bow 0.25 to 0.20 LSB sigma). M3 and M5 were doubled (copy part 0.21 to 0.07 LSB sigma). On the extracted core the row still misses at every corner, and one sample (18) is worst at all four, which points at the output mirror's part of the bow. Its cure (a longer mirror with the IOUT headroom to carry it, or a mirror nearer weak inversion) costs the speed at code 0 and the M5 cascode's headroom at ss_cold.
 
 The wake-up row was attacked three times. Wide transmission gates for the helper drains brought ss_cold from 359 to 240 ns on the schematic. After the array resize, 16 um helper gate switches brought tt back from 496 to 212 ns. A lower-resistance level shift (above) mended ss_cold but not ff_hot, and was not taken.
+
+Logic through the stock flow
+============================
+
+ramp_logic goes through the kit's stock OpenROAD flow by `make flow`, which runs flow/run.sh on flow/config.mk and flow/ramp_logic.sdc in build/flow/orfs. The flow repairs at the slow and fast Liberty corners together (sg13g2_stdcell_slow_1p08V_125C and sg13g2_stdcell_fast_1p32V_m40C) with a hold margin of 0.05 ns on two threads. The script then times 6_final.odb with the flow's extracted SPEF in one openroad session for each corner, and reads the router's violations from its log and the antenna check from a fresh check_antennas. The 5 % derate, early and late on cells and nets, is set in the SDC, so the flow's repairs see it too. The block is 103 um square with 1404 um2 of cells: the 19 registers, a decoder of 17 gates, a clock tree of one root and four leaf sg13g2_buf_2, and the port buffers. A run takes about a minute.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - corner
+     - value
+   * - worst setup slack (ns)
+     - slow
+     - 23.714
+   * - worst hold slack (ns)
+     - fast
+     - 0.068
+   * - router and antenna violations
+     -
+     - 0
+
+The figures are from `signoff sim signoff/felspar_ramp.toml flow --out build/flow/sim -j 2` at commit 878fd8a (57 s of wall time), and `make flow` prints the same. The worst setup path ends at a seg output against the falling edge, and the worst hold path at a seg output against the rising edge.
+
+Hold at the latch drivers
+-------------------------
+The drivers close on the rising edge once their clock has passed xclock_root and xclock_a or xclock_b, and the same edge launches new data from the register, so the data must not reach them before that. The SDC asks for each seg output to change at least 0.22 ns after CLK rises at the port: 0.12 ns for the two buffers at the fast corner with the late derate, and 0.1 ns for the latch's own hold. The earliest routed output changes at 0.288 ns (seg[3], seg[11] and seg[18]), which leaves a hold margin of 0.068 ns at the drivers, and the line buffers' own delay of about 40 ps comes on top. The flow needed no hold buffer for it.
+
+Output delays replaced each other
+---------------------------------
+The first SDC set the outputs' setup delay (against the falling edge) and their hold delay (against the rising edge) in two set_output_delay commands, and OpenSTA kept only the second, so the outputs had no setup check at all. The hold delay now carries -add_delay.
+
+Routed netlist
+--------------
+The flow's final netlist is committed as rtl/ramp_logic_routed.v. `make routed` runs the flow again, rewrites the file and then runs `make routed-sim`, in which flow/ramp_logic_routed_tb.sv drives eight codes and an asynchronous reset through the netlist and the kit's cell models in Icarus and compares every seg line with the decoder's. The netlist passes all ten checks, as does rtl/ramp_logic.sv. Icarus skips the specify blocks of the cell models with a warning, so this simulation has no delays.
