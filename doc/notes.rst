@@ -208,7 +208,7 @@ The wake-up row was attacked three times. Wide transmission gates for the helper
 Logic through the stock flow
 ============================
 
-ramp_logic goes through the kit's stock OpenROAD flow by `make flow`, which runs flow/run.sh on flow/config.mk and flow/ramp_logic.sdc in build/flow/orfs. The flow repairs at the slow and fast Liberty corners together (sg13g2_stdcell_slow_1p08V_125C and sg13g2_stdcell_fast_1p32V_m40C) with a hold margin of 0.05 ns on two threads. The script then times 6_final.odb with the flow's extracted SPEF in one openroad session for each corner, and reads the router's violations from its log and the antenna check from a fresh check_antennas. The 5 % derate, early and late on cells and nets, is set in the SDC, so the flow's repairs see it too. The block is 103 um square with 1404 um2 of cells: the 19 registers, a decoder of 17 gates, a clock tree of one root and four leaf sg13g2_buf_2, and the port buffers. A run takes about a minute.
+ramp_logic goes through the kit's stock OpenROAD flow by `make flow`, which runs flow/run.sh on flow/config.mk and flow/ramp_logic.sdc in build/flow/orfs. The flow repairs at the slow and fast Liberty corners together (sg13g2_stdcell_slow_1p08V_125C and sg13g2_stdcell_fast_1p32V_m40C) with a hold margin of 0.05 ns on two threads. The script then times 6_final.odb with the flow's extracted SPEF in one openroad session for each corner, and reads the router's violations from its log and the antenna check from a fresh check_antennas. The 5 % derate, early and late on cells and nets, is set in the SDC, so the flow's repairs see it too. The block is 103 um square with 1404 um2 of cells: the 19 registers, a decoder of 20 gates, a clock tree of one root and four leaf sg13g2_buf_2 with one dummy load, the 28 port buffers and three fanout buffers from placement. A run takes about a minute.
 
 .. list-table::
    :header-rows: 1
