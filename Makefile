@@ -9,11 +9,28 @@ RAMP_RUN := $(RAMP_OUT)/spec/ramp/tt
 
 all: rtl layout
 
+# the logic that the benches cosimulate: LOGIC=routed takes the flow's netlist
+# with the kit's cell models in place of the RTL
+LOGIC ?= rtl
+CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+LOGIC_SOURCES_rtl := rtl/ramp_logic.sv
+LOGIC_SOURCES_routed := rtl/ramp_logic_routed.v $(CELL_MODELS)/sg13g2_stdcell.v $(CELL_MODELS)/sg13g2_udp.v
+ifeq ($(LOGIC_SOURCES_$(LOGIC)),)
+$(error LOGIC must be rtl or routed)
+endif
+
 rtl: build/rtl/ramp_logic.vvp
 
-build/rtl/ramp_logic.vvp: rtl/ramp_logic.sv rtl/ramp_logic_cosim.sv
+# the cell models add a root module each, so the wrapper is named as the root
+build/rtl/ramp_logic.vvp: $(LOGIC_SOURCES_$(LOGIC)) rtl/ramp_logic_cosim.sv build/rtl/source.$(LOGIC)
+	iverilog -g2012 -s ramp_logic_cosim -o $@ $(filter %.v %.sv,$^) 2> build/rtl/iverilog.log || { cat build/rtl/iverilog.log; exit 1; }
+	@echo "build/rtl/ramp_logic.vvp from the $(LOGIC) logic"
+
+# the stamp of the last build's source, so a change of LOGIC rebuilds the vvp
+build/rtl/source.%:
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $^
+	rm -f build/rtl/source.*
+	touch $@
 
 # the drawn core; rebuilt on every call, since it takes about a second
 layout:
@@ -51,7 +68,6 @@ crossings: rtl layout python
 # the logic through the kit's stock OpenROAD flow, timed at the slow and fast corners
 FLOW_WORK := build/flow/orfs
 FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/ramp_logic/base
-CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
 flow:
 	bash flow/run.sh $(FLOW_WORK)
