@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RAMP_OUT := build/signoff/felspar_ramp.sim.ramp
 RAMP_RUN := $(RAMP_OUT)/spec/ramp/tt
 
-.PHONY: all rtl layout layout-plot python test ramp crossings flow routed routed-sim signoff check clean
+.PHONY: all rtl layout layout-plot python test ramp crossings interface flow routed routed-sim signoff check clean
 
 all: rtl layout
 
@@ -64,6 +64,19 @@ CROSSINGS := ff_low_hot,ss_high_cold,ss_bcs_hot,ff_wcs_cold
 crossings: rtl layout python
 	signoff sim benches/crossings.toml segments buffer loop sleep step --corner $(CROSSINGS) --samples 0 \
 	    --out build/crossings > build/crossings.txt 2>&1; status=$$?; cat build/crossings.txt; exit $$status
+
+# the latch drivers' timing at the lock's corners and a fast cold one, two at a
+# time; the corners go one a run, since the bench's supply is vddd alone
+INTERFACE_OUT := build/flow/interface
+INTERFACE_CORNERS := ff_hot ff_cold ss_cold ss_hot tt
+INTERFACE_FIGURES := clock_pin_ff insertion_a_ps insertion_b_ps hold_ps line_min_ps seg_min_ps setup_ps line_max_ps seg_max_ps
+
+interface:
+	@rm -rf $(INTERFACE_OUT) && mkdir -p $(INTERFACE_OUT)
+	@printf "%s\n" $(INTERFACE_CORNERS) | xargs -P 2 -I CORNER sh -c \
+	    'signoff sim benches/interface.toml interface --corner CORNER --schematic --out $(INTERFACE_OUT)/CORNER -j 1 \
+	        > $(INTERFACE_OUT)/CORNER.txt 2>&1 || { cat $(INTERFACE_OUT)/CORNER.txt; exit 1; }'
+	@$(PYTHON) flow/interface_table.py $(INTERFACE_OUT) $(INTERFACE_CORNERS) -- $(INTERFACE_FIGURES)
 
 # the logic through the kit's stock OpenROAD flow, timed at the slow and fast corners
 FLOW_WORK := build/flow/orfs
