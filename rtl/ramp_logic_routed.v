@@ -213,73 +213,73 @@ module ramp_logic (clk,
  sg13g2_dfrbpq_1 \seg[10]$_DFF_PN0_  (.RESET_B(net9),
     .D(\decoded[10] ),
     .Q(net11),
-    .CLK(clknet_2_3__leaf_clk));
- sg13g2_dfrbpq_1 \seg[11]$_DFF_PN0_  (.RESET_B(net38),
+    .CLK(clknet_2_1__leaf_clk));
+ sg13g2_dfrbpq_1 \seg[11]$_DFF_PN0_  (.RESET_B(net37),
     .D(\decoded[11] ),
     .Q(net12),
     .CLK(clknet_2_2__leaf_clk));
- sg13g2_dfrbpq_1 \seg[12]$_DFF_PN0_  (.RESET_B(net38),
+ sg13g2_dfrbpq_1 \seg[12]$_DFF_PN0_  (.RESET_B(net37),
     .D(\decoded[12] ),
     .Q(net13),
     .CLK(clknet_2_2__leaf_clk));
- sg13g2_dfrbpq_1 \seg[13]$_DFF_PN0_  (.RESET_B(net37),
+ sg13g2_dfrbpq_1 \seg[13]$_DFF_PN0_  (.RESET_B(net38),
     .D(\decoded[13] ),
     .Q(net14),
     .CLK(clknet_2_0__leaf_clk));
- sg13g2_dfrbpq_1 \seg[14]$_DFF_PN0_  (.RESET_B(net37),
+ sg13g2_dfrbpq_1 \seg[14]$_DFF_PN0_  (.RESET_B(net38),
     .D(\decoded[14] ),
     .Q(net15),
     .CLK(clknet_2_0__leaf_clk));
- sg13g2_dfrbpq_1 \seg[15]$_DFF_PN0_  (.RESET_B(net38),
+ sg13g2_dfrbpq_1 \seg[15]$_DFF_PN0_  (.RESET_B(net37),
     .D(net1),
     .Q(net16),
     .CLK(clknet_2_3__leaf_clk));
- sg13g2_dfrbpq_1 \seg[16]$_DFF_PN0_  (.RESET_B(net38),
+ sg13g2_dfrbpq_1 \seg[16]$_DFF_PN0_  (.RESET_B(net37),
     .D(net2),
     .Q(net17),
     .CLK(clknet_2_3__leaf_clk));
- sg13g2_dfrbpq_1 \seg[17]$_DFF_PN0_  (.RESET_B(net37),
+ sg13g2_dfrbpq_1 \seg[17]$_DFF_PN0_  (.RESET_B(net38),
     .D(net3),
     .Q(net18),
     .CLK(clknet_2_1__leaf_clk));
- sg13g2_dfrbpq_1 \seg[18]$_DFF_PN0_  (.RESET_B(net38),
+ sg13g2_dfrbpq_1 \seg[18]$_DFF_PN0_  (.RESET_B(net37),
     .D(net4),
     .Q(net19),
     .CLK(clknet_2_3__leaf_clk));
- sg13g2_dfrbpq_1 \seg[1]$_DFF_PN0_  (.RESET_B(net37),
+ sg13g2_dfrbpq_1 \seg[1]$_DFF_PN0_  (.RESET_B(net38),
     .D(\decoded[1] ),
     .Q(net20),
-    .CLK(clknet_2_1__leaf_clk));
+    .CLK(clknet_2_0__leaf_clk));
  sg13g2_dfrbpq_1 \seg[2]$_DFF_PN0_  (.RESET_B(net9),
     .D(\decoded[2] ),
     .Q(net21),
-    .CLK(clknet_2_1__leaf_clk));
- sg13g2_dfrbpq_1 \seg[3]$_DFF_PN0_  (.RESET_B(net38),
+    .CLK(clknet_2_3__leaf_clk));
+ sg13g2_dfrbpq_1 \seg[3]$_DFF_PN0_  (.RESET_B(net37),
     .D(\decoded[3] ),
     .Q(net22),
     .CLK(clknet_2_2__leaf_clk));
- sg13g2_dfrbpq_1 \seg[4]$_DFF_PN0_  (.RESET_B(net37),
+ sg13g2_dfrbpq_1 \seg[4]$_DFF_PN0_  (.RESET_B(net38),
     .D(\decoded[4] ),
     .Q(net23),
     .CLK(clknet_2_1__leaf_clk));
- sg13g2_dfrbpq_1 \seg[5]$_DFF_PN0_  (.RESET_B(net37),
+ sg13g2_dfrbpq_1 \seg[5]$_DFF_PN0_  (.RESET_B(net38),
     .D(\decoded[5] ),
     .Q(net24),
     .CLK(clknet_2_0__leaf_clk));
- sg13g2_dfrbpq_1 \seg[6]$_DFF_PN0_  (.RESET_B(net37),
+ sg13g2_dfrbpq_1 \seg[6]$_DFF_PN0_  (.RESET_B(net38),
     .D(\decoded[6] ),
     .Q(net25),
     .CLK(clknet_2_0__leaf_clk));
- sg13g2_dfrbpq_1 \seg[7]$_DFF_PN0_  (.RESET_B(net38),
+ sg13g2_dfrbpq_1 \seg[7]$_DFF_PN0_  (.RESET_B(net37),
     .D(net8),
     .Q(net26),
     .CLK(clknet_2_2__leaf_clk));
- sg13g2_dfrbpq_1 \seg[8]$_DFF_PN0_  (.RESET_B(net38),
+ sg13g2_dfrbpq_1 \seg[8]$_DFF_PN0_  (.RESET_B(net37),
     .D(\decoded[8] ),
     .Q(net27),
     .CLK(clknet_2_2__leaf_clk));
- sg13g2_dfrbpq_1 \seg[9]$_DFF_PN0_  (.RESET_B(net37),
+ sg13g2_dfrbpq_1 \seg[9]$_DFF_PN0_  (.RESET_B(net38),
     .D(\decoded[9] ),
     .Q(net28),
-    .CLK(clknet_2_0__leaf_clk));
+    .CLK(clknet_2_1__leaf_clk));
 endmodule
