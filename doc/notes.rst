@@ -208,7 +208,7 @@ The wake-up row was attacked three times. Wide transmission gates for the helper
 Logic through the stock flow
 ============================
 
-ramp_logic goes through the kit's stock OpenROAD flow by `make flow`, which runs flow/run.sh on flow/config.mk and flow/ramp_logic.sdc in build/flow/orfs. The flow repairs at the slow and fast Liberty corners together (sg13g2_stdcell_slow_1p08V_125C and sg13g2_stdcell_fast_1p32V_m40C) with a hold margin of 0.05 ns on two threads. The script then times 6_final.odb with the flow's extracted SPEF in one openroad session for each corner, and reads the router's violations from its log and the antenna check from a fresh check_antennas. The 5 % derate, early and late on cells and nets, is set in the SDC, so the flow's repairs see it too. The block is 103 um square with 1404 um2 of cells: the 19 registers, a decoder of 20 gates, a clock tree of one root and four leaf sg13g2_buf_2 with one dummy load, the 28 port buffers and three fanout buffers from placement. A run takes about a minute.
+ramp_logic goes through the kit's stock OpenROAD flow by `make flow`, which runs flow/run.sh on flow/config.mk and flow/ramp_logic.sdc in build/flow/orfs. The flow repairs at the slow and fast Liberty corners together (sg13g2_stdcell_slow_1p08V_125C and sg13g2_stdcell_fast_1p32V_m40C) with a hold margin of 0.2 ns on two threads. The script then times 6_final.odb with the flow's extracted SPEF in one openroad session for each corner, and reads the router's violations from its log and the antenna check from a fresh check_antennas. The 5 % derate, early and late on cells and nets, is set in the SDC, so the flow's repairs see it too. The block is 103 um square with 1404 um2 of cells: the 19 registers, a decoder of 20 gates, a clock tree of one root and four leaf sg13g2_buf_2 with one dummy load, the 28 port buffers and three fanout buffers from placement. A run takes about a minute.
 
 .. list-table::
    :header-rows: 1
@@ -218,19 +218,67 @@ ramp_logic goes through the kit's stock OpenROAD flow by `make flow`, which runs
      - value
    * - worst setup slack (ns)
      - slow
-     - 23.714
+     - 24.108
    * - worst hold slack (ns)
      - fast
-     - 0.068
+     - 0.272
    * - router and antenna violations
      -
      - 0
 
-The figures are from `signoff sim signoff/felspar_ramp.toml flow --out build/flow/sim -j 2` at commit 878fd8a (57 s of wall time), and `make flow` prints the same. The worst setup path ends at a seg output against the falling edge, and the worst hold path at a seg output against the rising edge.
+The figures are from `signoff sim signoff/felspar_ramp.toml flow --out build/flow/sim -j 2` at commit 3bd5bdf (63 s of wall time), and `make flow` prints the same. The worst setup path ends at a seg output against the falling edge, and the worst hold path at a seg output against the rising edge.
 
-Hold at the latch drivers
--------------------------
-The drivers close on the rising edge once their clock has passed xclock_root and xclock_a or xclock_b, and the same edge launches new data from the register, so the data must not reach them before that. The SDC asks for each seg output to change at least 0.22 ns after CLK rises at the port: 0.12 ns for the two buffers at the fast corner with the late derate, and 0.1 ns for the latch's own hold. The earliest routed output changes at 0.288 ns (seg[3], seg[11] and seg[18]), which leaves a hold margin of 0.068 ns at the drivers, and the line buffers' own delay of about 40 ps comes on top. The flow needed no hold buffer for it.
+Timing at the latch drivers
+---------------------------
+The drivers close on the rising edge once their clock has passed xclock_root and xclock_a or xclock_b, and the same edge launches new data from the register, so the data must not reach them before that. The output delays of the SDC come from benches/interface.sp, which drives one ramp_driver through the logic's sg13g2_buf_1 port buffer and an sg13g2_buf_2 line buffer, with the clock tree of felspar_ramp and all nineteen drivers on it and a unary cell's switch pair on the outputs. The hold is the earliest data edge after the driver's own CLK rises that moves neither output by a tenth of VDDD, and the setup is the latest data edge before CLK falls that delays the outputs by no more than a tenth of their delay from that edge. Both are bisected to 5 ps for each data direction, and the worse direction is given. The schematic has no wire load on the clock and line nets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ff_hot
+     - ff_cold
+     - ss_cold
+     - ss_hot
+     - tt
+   * - driver CLK pin (fF)
+     - 2.3
+     - 2.3
+     - 2.1
+     - 2.1
+     - 2.2
+   * - clock insertion, ten drivers (ps)
+     - 103.6
+     - 96.7
+     - 221.2
+     - 221.9
+     - 141.4
+   * - latch hold (ps)
+     - -46.8
+     - -46.0
+     - -116.6
+     - -114.4
+     - -73.8
+   * - latch setup (ps)
+     - 10.3
+     - 4.5
+     - 8.3
+     - 12.9
+     - 8.2
+   * - line buffer, faster and slower edge (ps)
+     - 40.3 / 40.6
+     - 37.9 / 38.7
+     - 90.9 / 93.4
+     - 90.0 / 91.8
+     - 56.3 / 58.1
+   * - earliest seg change after CLK rises (ps)
+     - 16.0
+     - 11.7
+     - 10.7
+     - 15.2
+     - 9.3
+
+The figures are from `make interface` at commit e2d8aec (6 minutes of wall time on two threads, 10.4 CPU-minutes), which runs `signoff sim benches/interface.toml interface` at each corner on its own. ff_cold is ff at 1.32 V and -20 C with bcs passives. The latch's hold is negative because D reaches the set and reset gates through the data inverter after CLK has started to pull them down. At ff_hot a seg output may therefore change 16 ps after CLK rises at the port, which the SDC sets as the outputs' hold delay, and the flow is asked for 0.2 ns of hold slack beyond it. The routed logic keeps 0.272 ns without a hold buffer (earliest output at 0.288 ns). The setup delay is the latch's setup and the slower line buffer edge at ss, 0.11 ns, with the clock insertion not credited. The bench takes 10 CPU-minutes, so it is kept out of CI.
 
 Output delays replaced each other
 ---------------------------------
@@ -239,3 +287,5 @@ The first SDC set the outputs' setup delay (against the falling edge) and their 
 Routed netlist
 --------------
 The flow's final netlist is committed as rtl/ramp_logic_routed.v. `make routed` runs the flow again, rewrites the file and then runs `make routed-sim`, in which flow/ramp_logic_routed_tb.sv drives eight codes and an asynchronous reset through the netlist and the kit's cell models in Icarus and compares every seg line with the decoder's. The netlist passes all ten checks, as does rtl/ramp_logic.sv. Icarus skips the specify blocks of the cell models with a warning, so this simulation has no delays.
+
+The benches cosimulate build/rtl/ramp_logic.vvp, which `make rtl` builds from rtl/ramp_logic.sv and the ramp_logic_cosim wrapper. `make rtl LOGIC=routed` builds it from rtl/ramp_logic_routed.v and the kit's cell models under the same wrapper, and `make rtl` alone goes back to the RTL. The routed logic runs in ngspice's d_cosim without delays, as above. The wake bench at tt on the schematic (`signoff sim signoff/felspar_ramp.toml wake --corner tt --schematic`, commit 3bd5bdf) gives a wake_ns of 215.69 with either build, in 130 s with the routed logic and 137 s with the RTL. CI keeps the RTL build, since the routed one adds no delay and only slows Icarus.
