@@ -288,4 +288,4 @@ Routed netlist
 --------------
 The flow's final netlist is committed as rtl/ramp_logic_routed.v. `make routed` runs the flow again, rewrites the file and then runs `make routed-sim`, in which flow/ramp_logic_routed_tb.sv drives eight codes and an asynchronous reset through the netlist and the kit's cell models in Icarus and compares every seg line with the decoder's. The netlist passes all ten checks, as does rtl/ramp_logic.sv. Icarus skips the specify blocks of the cell models with a warning, so this simulation has no delays.
 
-The benches cosimulate build/rtl/ramp_logic.vvp, which `make rtl` builds from rtl/ramp_logic.sv and the ramp_logic_cosim wrapper. `make rtl LOGIC=routed` builds it from rtl/ramp_logic_routed.v and the kit's cell models under the same wrapper, and `make rtl` alone goes back to the RTL. The routed logic runs in ngspice's d_cosim without delays, as above. The wake bench at tt on the schematic (`signoff sim signoff/felspar_ramp.toml wake --corner tt --schematic`, commit 3bd5bdf) gives a wake_ns of 215.69 with either build, in 130 s with the routed logic and 137 s with the RTL. CI keeps the RTL build, since the routed one adds no delay and only slows Icarus.
+The benches cosimulate build/rtl/ramp_logic.vvp, which `make rtl` builds from rtl/ramp_logic.sv and the ramp_logic_cosim wrapper. `make rtl LOGIC=routed` builds it from rtl/ramp_logic_routed.v and the kit's cell models under the same wrapper, and `make rtl` alone goes back to the RTL. The routed logic runs in ngspice's d_cosim without delays, as above. The wake bench at tt on the schematic (`signoff sim signoff/felspar_ramp.toml wake --corner tt --schematic`, commit 3bd5bdf) gives a wake_ns of 215.69 with either build, in 130 s with the routed logic and 137 s with the RTL. CI keeps the RTL build. The routed one runs without delays, so it shows nothing in these benches that the RTL does not.
