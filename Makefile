@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RAMP_OUT := build/signoff/felspar_ramp.sim.ramp
 RAMP_RUN := $(RAMP_OUT)/spec/ramp/tt
 
-.PHONY: all rtl model logic-bench reset-bench reset-gate logic-gate model-linearity layout layout-plot python test ramp crossings signoff check clean
+.PHONY: all rtl model logic-bench reset-bench reset-gate logic-gate model-linearity layout layout-plot python test ramp crossings noise datasheet signoff check clean
 
 all: rtl model layout
 
@@ -110,6 +110,13 @@ model-linearity: build/model/ramp_tb.vvp layout python
 	    cat build/model-linearity.txt; exit $$status
 	$(PYTHON) -m model.linearity build/model-linearity --vvp build/model/ramp_tb.vvp \
 	    --table build/model-linearity/table.txt
+
+# output noise at codes 0, 128 and 255 from .noise at tt, outside CI; about a minute
+NOISE_OUT ?= build/noise
+noise: layout
+	mkdir -p $(dir $(NOISE_OUT))
+	signoff sim benches/noise.toml noise --corner tt --out $(NOISE_OUT) > $(NOISE_OUT).txt 2>&1; \
+	    status=$$?; cat $(NOISE_OUT).txt; exit $$status
 
 # every configuration, each to its own verdict line
 signoff: rtl layout
