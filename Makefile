@@ -118,6 +118,17 @@ noise: layout
 	signoff sim benches/noise.toml noise --corner tt --out $(NOISE_OUT) > $(NOISE_OUT).txt 2>&1; \
 	    status=$$?; cat $(NOISE_OUT).txt; exit $$status
 
+# the datasheet's generated includes and plots from the sign-off run folders; a run
+# folder does not record its commit, so COMMIT names it, by default the HEAD of the
+# clone that holds RUN, which is right only while that clone has not moved since the run
+RUN ?= build/signoff/felspar_ramp
+CORE_RUN ?= $(dir $(RUN))ramp_core
+COMMIT ?=
+datasheet: python
+	$(PYTHON) -m meas.characteristics $(RUN) $(if $(COMMIT),--commit $(COMMIT)) --core $(CORE_RUN) \
+	    --table doc/characteristics.rst --logic doc/logic.rst --layout doc/layout.rst --name doc/run_name.rst
+	$(PYTHON) -m meas.figures $(RUN) $(if $(COMMIT),--commit $(COMMIT)) --ramp doc/ramp.png --step doc/step.png --wake doc/wake.png
+
 # every configuration, each to its own verdict line
 signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

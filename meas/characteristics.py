@@ -1,0 +1,446 @@
+"""Electrical characteristics, routed logic and run name of the datasheet, from a sign-off run folder."""
+
+import argparse
+import csv
+import glob
+import json
+import math
+import os
+import statistics
+import subprocess
+import sys
+import tomllib
+from collections import namedtuple
+from pathlib import Path
+
+from meas import MeasurementError
+
+Spec = namedtuple("Spec", "name bench about unit low high stretch own")
+Figure = namedtuple("Figure", "value where")
+
+HEADER = ["row", "where", "value", "unit", "netlist"]
+TYPICAL = "tt"
+
+# benches that are not transistor decks, and what their figures come from
+SOURCES = {
+    "model": "model",
+    "logic": "RTL in Icarus",
+    "reset": "RTL in Icarus",
+    "flow": "routed netlist, OpenSTA",
+}
+
+# short names of the rows; a row not listed is named by its about text
+PARAMETERS = {
+    "inl": "INL from the segment currents",
+    "inl_stretch": "INL from the segment currents, stretch goal",
+    "dnl": "DNL from the segment currents",
+    "zin": "summing-node input impedance at 10 MHz",
+    "stability": "phase margin, every local loop",
+    "settle": "full-scale step to 0.5 LSB, both directions",
+    "wake": "wake-up at mid-scale to 1 LSB",
+    "wake_stretch": "wake-up, stretch goal",
+    "sleep_current": "VDDA current in power-down",
+    "power": "active power, full 20 MS/s ramp",
+    "ramp_inl": "INL of the whole ramp",
+    "ramp_dnl": "DNL of the whole ramp",
+    "model": "model INL against the transistor ramp, worst difference",
+    "logic_bench": "logic testbench failures",
+    "logic_reset": "unknown outputs after reset",
+    "setup_slack": "setup slack, slow corner, 5 % derate",
+    "hold_slack": "hold slack, fast corner, 5 % derate",
+    "route": "router and antenna violations",
+    "sleep_split_supply": "VDDA current in power-down, VDDA 1.32 V, VDDD 1.08 V",
+    "inl_split_supply": "INL from the segment currents, VDDA 1.32 V, VDDD 1.08 V",
+    "dnl_split_supply": "DNL from the segment currents, VDDA 1.32 V, VDDD 1.08 V",
+    "inl_logic_above_analog": "INL from the segment currents, VDDA 1.08 V, VDDD 1.32 V",
+    "dnl_logic_above_analog": "DNL from the segment currents, VDDA 1.08 V, VDDD 1.32 V",
+}
+
+# the words that the source column uses for the project's blocks
+BLOCKS = {
+    "ramp_core": "core",
+    "ramp_bias": "bias",
+    "ramp_output": "output",
+    "ramp_driver": "drivers",
+}
+
+FLOW_REPORT = "**/logs/ihp-sg13g2/ramp_logic/base/6_report.json"
+
+
+def load_toml(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+
+
+def read_specs(config, root="."):
+    """Every [[spec]] row, the included files' first, as signoff reads them."""
+    data = load_toml(config)
+    includes = data.get("include", [])
+    if isinstance(includes, str):
+        includes = [includes]
+
+    specs = []
+    for include in includes:
+        specs += [spec._replace(own=False) for spec in read_specs(Path(root) / include, root)]
+    for row in data.get("spec", []):
+        try:
+            bench = row["figure"].split(".", 1)[0]
+            specs.append(Spec(row["name"], bench, row.get("about", row["name"]), row.get("unit", ""),
+                              row.get("min"), row.get("max"), bool(row.get("stretch", False)), True))
+        except KeyError as error:
+            raise MeasurementError(f"{config}: a [[spec]] row has no {error.args[0]}") from None
+        if specs[-1].low is None and specs[-1].high is None:
+            raise MeasurementError(f"{config}: row {row['name']} has no limit")
+
+    names = [spec.name for spec in specs]
+    repeated = {name for name in names if names.count(name) > 1}
+    if repeated:
+        raise MeasurementError(f"{config}: row {sorted(repeated)[0]} is given twice")
+    return specs
+
+
+def read_values(path, names=None):
+    """Figures of values.csv by row, in file order."""
+    values = {}
+    with open(path, newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0] != HEADER:
+        raise MeasurementError(f"{path}: the header is not {','.join(HEADER)}")
+
+    for number, fields in enumerate(lines[1:], 2):
+        if not fields:
+            continue
+        if len(fields) != len(HEADER):
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields where {len(HEADER)} are expected")
+        row, where, text = fields[0].strip(), fields[1].strip(), fields[2].strip()
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: value {text!r} is not a number") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"{path}:{number}: non-finite value")
+        if not row or not where:
+            raise MeasurementError(f"{path}:{number}: row or corner missing")
+        if names is not None and row not in names:
+            raise MeasurementError(f"{path}:{number}: no [[spec]] row is named {row!r}")
+        if any(figure.where == where for figure in values.get(row, [])):
+            raise MeasurementError(f"{path}:{number}: {row} at {where} given twice")
+        values.setdefault(row, []).append(Figure(value, where))
+    return values
+
+
+def read_report(path):
+    with open(path) as handle:
+        try:
+            report = json.load(handle)
+        except json.JSONDecodeError as error:
+            raise MeasurementError(f"{path}: {error}") from None
+    try:
+        figures = report["figures"]
+        items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    except (KeyError, TypeError):
+        raise MeasurementError(f"{path}: no spec check with its figures") from None
+    return report, figures, items
+
+
+def worst(spec, figures):
+    """The figure furthest towards the limit, first in file order among equals."""
+    if not figures:
+        return None
+
+    def margin(figure):
+        margins = []
+        if spec.high is not None:
+            margins.append(spec.high - figure.value)
+        if spec.low is not None:
+            margins.append(figure.value - spec.low)
+        return min(margins)
+
+    return min(figures, key=margin)
+
+
+def typical(figures):
+    """The tt figure, or the median of the tt samples; None without a tt run."""
+    single = [figure.value for figure in figures if figure.where == TYPICAL]
+    samples = [figure.value for figure in figures if figure.where.startswith(TYPICAL + " sample ")]
+    if single:
+        return single[0], 1
+    if samples:
+        return statistics.median(samples), len(samples)
+    return None, 0
+
+
+def holds(spec, value):
+    return ((spec.high is None or value <= spec.high)
+            and (spec.low is None or value >= spec.low))
+
+
+def state(spec, figure, item):
+    if figure is None:
+        if item is not None and "figure" in item:
+            raise MeasurementError(f"report.json has a figure for {spec.name}, values.csv none")
+        return "not measured"
+    met = holds(spec, figure.value)
+    if item is not None:
+        passed = item["status"] == "pass"
+        if passed and not met:
+            raise MeasurementError(
+                f"report.json passes {spec.name}, but {figure.value:g} at {figure.where} is outside its limit")
+        met = passed
+    text = "met" if met else "missed"
+    return f"{text} (stretch goal)" if spec.stretch else text
+
+
+def deck_source(run, bench):
+    """Which blocks a deck bench simulated from their extraction, read from its run folders."""
+    folders = sorted(glob.glob(os.path.join(run, "spec", bench, "*", "")))
+    if not folders:
+        return "not run"
+
+    found = None
+    for folder in folders:
+        path = os.path.join(folder, "cells.spice")
+        extracted, schematic = [], []
+        previous = ""
+        with open(path) as handle:
+            for line in handle:
+                fields = line.split()
+                if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] in BLOCKS:
+                    (extracted if "extracted" in previous else schematic).append(fields[1])
+                previous = line
+        if not extracted and not schematic:
+            raise MeasurementError(f"{path}: none of the project's blocks")
+        blocks = (sorted(extracted, key=list(BLOCKS).index), sorted(schematic, key=list(BLOCKS).index))
+        if found is not None and blocks != found:
+            raise MeasurementError(f"{path}: other blocks extracted than in {folders[0]}")
+        found = blocks
+
+    parts = []
+    for kind, cells in zip(("extracted", "schematic"), found):
+        if cells:
+            words = [BLOCKS[cell] for cell in cells]
+            listed = words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+            parts.append(f"{kind} {listed}")
+    return ", ".join(parts)
+
+
+def number(value):
+    if value == 0:
+        return "0"
+    text = f"{value:.3g}"
+    if "e" in text:
+        text = f"{value:.2e}"
+    return text
+
+
+def unit_text(unit):
+    return {"ohm": "Ohm"}.get(unit, unit)
+
+
+def limit_text(spec):
+    unit = f" {unit_text(spec.unit)}" if spec.unit else ""
+    parts = []
+    if spec.low is not None:
+        parts.append(f"at least {number(spec.low)}{unit}")
+    if spec.high is not None:
+        parts.append(f"at most {number(spec.high)}{unit}")
+    return ", ".join(parts)
+
+
+def find_commit(run, commit=None):
+    """The commit that the run names: given, or the HEAD of the clone that holds it."""
+    if commit:
+        return commit
+    try:
+        head = subprocess.run(["git", "-C", run, "rev-parse", "--short", "HEAD"],
+                              capture_output=True, text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "-C", run, "status", "--porcelain", "--untracked-files=no"],
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        raise MeasurementError(f"{run} is not in a git clone, so COMMIT must name the run's commit") from None
+    if changed:
+        raise MeasurementError(f"the clone that holds {run} has changes, so COMMIT must name the run's commit")
+    return head
+
+
+def run_name(run):
+    """The run folder as seen from the root of its clone, where it has one."""
+    try:
+        top = subprocess.run(["git", "-C", run, "rev-parse", "--show-toplevel"],
+                             capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return os.path.normpath(run)
+    return os.path.relpath(os.path.realpath(run), os.path.realpath(top))
+
+
+def list_table(header, rows, widths):
+    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
+    for row in [header] + rows:
+        for index, cell in enumerate(row):
+            lines.append(("   * - " if index == 0 else "     - ") + (cell if cell else ""))
+    return "\n".join(line.rstrip() for line in lines) + "\n"
+
+
+def characteristics(run, config, root="."):
+    """Each [[spec]] row with the cells of its line in the table."""
+    specs = read_specs(config, root)
+    values = read_values(os.path.join(run, "spec", "values.csv"), {spec.name for spec in specs})
+    _, figures, items = read_report(os.path.join(run, "report.json"))
+
+    sources = {}
+    rows = []
+    for spec in specs:
+        found = values.get(spec.name, [])
+        figure = worst(spec, found)
+        reported = figures.get(f"spec.{spec.name}")
+        if figure is None and reported is not None:
+            raise MeasurementError(f"report.json has a figure for {spec.name}, values.csv none")
+        if figure is not None and (reported is None or not math.isclose(figure.value, reported, rel_tol=1e-5, abs_tol=1e-12)):
+            raise MeasurementError(
+                f"worst {spec.name} of values.csv is {figure.value:g} at {figure.where}, report.json gives {reported}")
+
+        if spec.bench not in sources:
+            sources[spec.bench] = SOURCES.get(spec.bench) or deck_source(run, spec.bench)
+        value, count = typical(found)
+        unit = f" {unit_text(spec.unit)}" if spec.unit else ""
+        if figure is None:
+            typical_text = worst_text = "not measured"
+        else:
+            typical_text = "no tt run" if value is None else number(value) + unit
+            if count > 1:
+                typical_text += f" (median of {count})"
+            worst_text = f"{number(figure.value)}{unit} at {figure.where}"
+        rows.append((spec, [PARAMETERS.get(spec.name, spec.about), limit_text(spec), typical_text, worst_text,
+                            state(spec, figure, items.get(spec.name)), sources[spec.bench]]))
+    return rows
+
+
+def first_line(run, commit, command):
+    return (f".. generated by meas/characteristics.py through {command}, from the sign-off run "
+            f"of commit {commit} ({run_name(run)}); do not edit")
+
+
+def characteristics_rst(run, config, commit, command, root="."):
+    rows = characteristics(run, config, root)
+    header = ["parameter", "limit", "typical (tt)", "worst", "state", "source"]
+    text = [first_line(run, commit, command), ""]
+    text.append("The specification's rows:")
+    text.append("")
+    text.append(list_table(header, [cells for spec, cells in rows if not spec.own], [34, 12, 14, 18, 10, 16]))
+    own = [cells for spec, cells in rows if spec.own]
+    if own:
+        text.append("The design's own rows, which hold the specification's limits at the supply crossings that bind:")
+        text.append("")
+        text.append(list_table(header, own, [34, 12, 14, 18, 10, 16]))
+    return "\n".join(text)
+
+
+def flow_area(run):
+    """Cell and die area of the routed logic from the flow bench's report, or None."""
+    reports = sorted(glob.glob(os.path.join(run, "spec", "flow", FLOW_REPORT), recursive=True))
+    if not reports:
+        return None
+    with open(reports[0]) as handle:
+        try:
+            metrics = json.load(handle)
+        except json.JSONDecodeError as error:
+            raise MeasurementError(f"{reports[0]}: {error}") from None
+    try:
+        return metrics["finish__design__instance__area"], metrics["finish__design__die__area"]
+    except KeyError as error:
+        raise MeasurementError(f"{reports[0]}: no {error.args[0]}") from None
+
+
+def logic_rst(run, config, commit, command, root="."):
+    specs = {spec.name: spec for spec in read_specs(config, root)}
+    values = read_values(os.path.join(run, "spec", "values.csv"), set(specs))
+    text = [first_line(run, commit, command), ""]
+
+    rows = []
+    area = flow_area(run)
+    if area is None:
+        rows.append(["routed cell area", "not measured"])
+        rows.append(["routed block area", "not measured"])
+    else:
+        rows.append(["routed cell area", f"{area[0]:,.0f} um2"])
+        rows.append(["routed block area", f"{area[1]:,.0f} um2 ({math.sqrt(area[1]):.0f} um square)"])
+    labels = (("setup_slack", "worst setup slack, slow corner"),
+              ("hold_slack", "worst hold slack, fast corner"),
+              ("route", "router and antenna violations"))
+    for name, label in labels:
+        if name not in specs:
+            raise MeasurementError(f"{config}: no [[spec]] row {name}")
+        figure = worst(specs[name], values.get(name, []))
+        unit = f" {specs[name].unit}" if specs[name].unit else ""
+        rows.append([label, "not measured" if figure is None else f"{number(figure.value)}{unit}"])
+    text.append(list_table(["figure", "value"], rows, [50, 50]))
+    return "\n".join(text)
+
+
+def core_rst(run, core, commit, command):
+    """Area and physical checks of the drawn core from its own configuration's run."""
+    report, figures, _ = read_report(os.path.join(core, "report.json"))
+    checks = report["checks"]
+    rows = []
+    try:
+        rows.append(["drawn area", f"{figures['ramp_core.area_um2']:,.0f} um2"])
+        for check, label in (("drc", "DRC with the kit's KLayout deck"), ("lvs", "LVS against spice/ramp_core.sp")):
+            items = checks[check]["items"]
+            if not items:
+                raise MeasurementError(f"{core}: the {check} check has no item")
+            rows.append([label, "; ".join(f"{item['status']}, {item['text']}" for item in items)])
+        rows.append(["wiring capacitance in the extraction", f"{figures['ramp_core.wiring_fF']:,.0f} fF"])
+    except KeyError as error:
+        raise MeasurementError(f"{core}/report.json: no {error.args[0]}") from None
+    rows.append(["verdict of the core's sign-off", report.get("verdict", "none")])
+    text = [first_line(core, commit, command), ""]
+    text.append(list_table(["check", "result"], rows, [40, 60]))
+    return "\n".join(text)
+
+
+def run_rst(run, commit, command):
+    return (f"{first_line(run, commit, command)}\n\n"
+            f".. |run| replace:: the sign-off run of commit {commit} ({run_name(run)}), "
+            f"drawn by ``make datasheet``\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m meas.characteristics")
+    parser.add_argument("run", help="run folder of signoff run, holding spec/values.csv and report.json")
+    parser.add_argument("--config", default="signoff/felspar_ramp.toml")
+    parser.add_argument("--commit", help="commit of the run (default: HEAD of the clone that holds it)")
+    parser.add_argument("--command", default="make datasheet", help="command named in the first line")
+    parser.add_argument("--table", required=True, help="characteristics include to write")
+    parser.add_argument("--logic", help="routed logic include to write")
+    parser.add_argument("--name", help="include that defines the |run| substitution")
+    parser.add_argument("--core", help="run folder of the drawn core's own configuration")
+    parser.add_argument("--layout", help="drawn core include to write, from --core")
+    args = parser.parse_args(argv)
+
+    try:
+        commit = find_commit(args.run, args.commit)
+        outputs = {args.table: characteristics_rst(args.run, args.config, commit, args.command)}
+        if args.logic:
+            outputs[args.logic] = logic_rst(args.run, args.config, commit, args.command)
+        if args.layout:
+            if not args.core:
+                parser.error("--layout needs --core")
+            outputs[args.layout] = core_rst(args.run, args.core, commit, args.command)
+        if args.name:
+            outputs[args.name] = run_rst(args.run, commit, args.command)
+    except (MeasurementError, OSError) as error:
+        print(f"meas.characteristics: {error}", file=sys.stderr)
+        return 1
+
+    # every file is written only once all of them are made
+    for path, text in outputs.items():
+        with open(path, "w") as handle:
+            handle.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
