@@ -401,10 +401,9 @@ def core_rst(run, core, commit, command):
     return "\n".join(text)
 
 
-def run_rst(run, commit, command):
+def run_rst(run, commit, command, run_command):
     return (f"{first_line(run, commit, command)}\n\n"
-            f".. |run| replace:: the sign-off run of commit {commit} ({run_name(run)}), "
-            f"drawn by ``make datasheet``\n")
+            f".. |run| replace:: the ``{run_command}`` run of commit {commit} ({run_name(run)})\n")
 
 
 def main(argv=None):
@@ -416,6 +415,7 @@ def main(argv=None):
     parser.add_argument("--table", required=True, help="characteristics include to write")
     parser.add_argument("--logic", help="routed logic include to write")
     parser.add_argument("--name", help="include that defines the |run| substitution")
+    parser.add_argument("--run-command", default="make signoff", help="command that made the run")
     parser.add_argument("--core", help="run folder of the drawn core's own configuration")
     parser.add_argument("--layout", help="drawn core include to write, from --core")
     args = parser.parse_args(argv)
@@ -430,7 +430,7 @@ def main(argv=None):
                 parser.error("--layout needs --core")
             outputs[args.layout] = core_rst(args.run, args.core, commit, args.command)
         if args.name:
-            outputs[args.name] = run_rst(args.run, commit, args.command)
+            outputs[args.name] = run_rst(args.run, commit, args.command, args.run_command)
     except (MeasurementError, OSError) as error:
         print(f"meas.characteristics: {error}", file=sys.stderr)
         return 1

@@ -2,6 +2,8 @@
 
 Felspar-Ramp is an 8-bit, 20 MS/s current-steering ramp DAC for the column-parallel single-slope converters of an image sensor, in IHP SG13G2 on the 1.2 V sg13_lv devices. A segmented PMOS cascode array (fifteen unary cells of 16 units and binary cells of 8, 4, 2 and 1) steers its current into a summing node that a flipped-voltage-follower current buffer holds near 0.35 V, so every source sees the same drain voltage at every code. Cells that are not steered into the summing node go to a dump node held at about the same level. The buffer's NMOS mirror is folded through a PMOS cascode mirror with a gain-boosted output cascode into a kit rppd load, which drives the 1 pF of the column comparators. The ramp runs from a pedestal of about 0.1 V over a 0.5 V full scale. The DAC sleeps between rows and wakes within a few hundred nanoseconds.
 
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+
 ```
  CODE,CLK,RST_N        seg[18:0]                     SUM ~0.35 V          IOUT                 OUT
  --> ramp_logic --> 19 x ramp_driver --> ramp_core: array -> switches -> follower --> ramp_output --> rppd || 1 pF
