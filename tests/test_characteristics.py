@@ -4,8 +4,8 @@ import pytest
 
 from conftest import ROOT, run_module
 from meas import MeasurementError
-from meas.characteristics import (characteristics, characteristics_rst, find_commit, read_specs,
-                                  read_values, worst)
+from meas.characteristics import (characteristics, characteristics_rst, core_rst, find_commit, logic_rst,
+                                  read_specs, read_values, worst)
 from meas.figures import bench_post, post_options
 
 CONFIG = "tests/cases/datasheet.toml"
@@ -28,8 +28,9 @@ def run(cases, tmp_path):
 
 def test_rows_in_order_with_own_rows_last():
     names = [spec.name for spec in read_specs(ROOT / CONFIG, ROOT)]
-    assert names == ["inl", "inl_stretch", "stability", "logic_bench", "inl_split_supply"]
-    assert [spec.own for spec in read_specs(ROOT / CONFIG, ROOT)] == [False] * 4 + [True]
+    assert names == ["inl", "inl_stretch", "stability", "logic_bench", "setup_slack", "hold_slack", "route",
+                     "inl_split_supply"]
+    assert [spec.own for spec in read_specs(ROOT / CONFIG, ROOT)] == [False] * 7 + [True]
 
 
 @pytest.mark.parametrize("name", ["datasheet_run/spec/values.csv", "datasheet_values_reversed.csv"])
@@ -59,6 +60,23 @@ def test_reversed_file_gives_the_same_table(run, cases):
     before = table(run)
     shutil.copy(cases / "datasheet_values_reversed.csv", run / "spec" / "values.csv")
     assert table(run) == before
+
+
+def test_flow_figures(run):
+    text = logic_rst(str(run), ROOT / CONFIG, "abc1234", "make datasheet", ROOT)
+    assert "1,404 um2" in text and "10,585 um2 (103 um square)" in text
+    assert "23.7 ns" in text and "0.068 ns" in text
+
+
+def test_flow_without_report_is_not_measured(run):
+    shutil.rmtree(run / "spec" / "flow")
+    text = logic_rst(str(run), ROOT / CONFIG, "abc1234", "make datasheet", ROOT)
+    assert text.count("not measured") == 2
+
+
+def test_drawn_core(run, cases):
+    text = core_rst(str(run), str(cases / "datasheet_core"), "abc1234", "make datasheet")
+    assert "46,795 um2" in text and "pass, 89 devices and 52 ports match" in text
 
 
 def test_first_line_names_generator_run_and_commit(run):

@@ -27,3 +27,23 @@ name = "logic_bench"
 figure = "logic.failures"
 max = 0
 about = "logic testbench failures"
+
+[[spec]]
+name = "setup_slack"
+figure = "flow.setup_slack_ns"
+min = 0
+unit = "ns"
+about = "setup slack"
+
+[[spec]]
+name = "hold_slack"
+figure = "flow.hold_slack_ns"
+min = 0
+unit = "ns"
+about = "hold slack"
+
+[[spec]]
+name = "route"
+figure = "flow.violations"
+max = 0
+about = "routing violations"
