@@ -252,6 +252,8 @@ def limit_text(spec):
 
 def find_commit(run, commit=None):
     """The commit that the run names: given, or the HEAD of the clone that holds it."""
+    if not os.path.isdir(run):
+        raise MeasurementError(f"no run folder {run}")
     if commit:
         return commit
     try:

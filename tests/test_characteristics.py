@@ -118,6 +118,8 @@ def test_commit_outside_a_clone_fails(tmp_path):
     assert find_commit(str(tmp_path), "abc1234") == "abc1234"
     with pytest.raises(MeasurementError, match="COMMIT"):
         find_commit(str(tmp_path))
+    with pytest.raises(MeasurementError, match="no run folder"):
+        find_commit(str(tmp_path / "missing"), "abc1234")
 
 
 def test_step_post_line():
