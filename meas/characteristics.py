@@ -1,4 +1,4 @@
-"""Electrical characteristics, routed logic and run name of the datasheet, from a sign-off run folder."""
+"""Generated tables of the datasheet, from the sign-off run folders."""
 
 import argparse
 import csv
