@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RAMP_OUT := build/signoff/felspar_ramp.sim.ramp
 RAMP_RUN := $(RAMP_OUT)/spec/ramp/tt
 
-.PHONY: all rtl model logic-bench reset-bench reset-gate logic-gate model-linearity layout layout-plot python test ramp crossings interface flow routed routed-sim signoff check clean
+.PHONY: all rtl model logic-bench reset-bench reset-gate logic-gate model-linearity layout layout-plot python test ramp crossings interface flow routed routed-sim noise datasheet signoff check clean
 
 all: rtl model layout
 
@@ -157,6 +157,24 @@ routed-sim:
 	iverilog -g2012 -o build/flow/routed/ramp_logic_routed.vvp flow/ramp_logic_routed_tb.sv rtl/ramp_logic_routed.v \
 	    $(CELL_MODELS)/sg13g2_stdcell.v $(CELL_MODELS)/sg13g2_udp.v
 	vvp -n build/flow/routed/ramp_logic_routed.vvp
+
+# output noise at codes 0, 128 and 255 from .noise at tt, outside CI; about a minute
+NOISE_OUT ?= build/noise
+noise: layout
+	mkdir -p $(dir $(NOISE_OUT))
+	signoff sim benches/noise.toml noise --corner tt --out $(NOISE_OUT) > $(NOISE_OUT).txt 2>&1; \
+	    status=$$?; cat $(NOISE_OUT).txt; exit $$status
+
+# the datasheet's generated includes and plots from the sign-off run folders; a run
+# folder does not record its commit, so COMMIT names it, by default the HEAD of the
+# clone that holds RUN, which is right only while that clone has not moved since the run
+RUN ?= build/signoff/felspar_ramp
+CORE_RUN ?= $(dir $(RUN))ramp_core
+COMMIT ?=
+datasheet: python
+	$(PYTHON) -m meas.characteristics $(RUN) $(if $(COMMIT),--commit $(COMMIT)) --core $(CORE_RUN) \
+	    --table doc/characteristics.rst --logic doc/logic.rst --layout doc/layout.rst --name doc/run_name.rst
+	$(PYTHON) -m meas.figures $(RUN) $(if $(COMMIT),--commit $(COMMIT)) --ramp doc/ramp.png --step doc/step.png --wake doc/wake.png
 
 # every configuration, each to its own verdict line
 signoff: rtl layout
