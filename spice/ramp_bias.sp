@@ -1,4 +1,4 @@
-.subckt ramp_bias VDDA VDDD VSS IREF PD VBP VBPC VBPF VBN VBNF VBNC VBNK VBNS PDB_A VBNO VBNOC
+.subckt ramp_bias VDDA VDDD VSS IREF PD VBP VBPC VBPF VBN VBNF VBNC VBNK VBNS PDB_A VBNO VBNOC GX
 * power-down level shifter, vddd to vdda
 xpd_inp pd_bar_d PD VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u
 xpd_inn pd_bar_d PD VSS VSS sg13_lv_nmos w=0.4u l=0.13u
@@ -32,10 +32,12 @@ xvbpc_dio VBPC VBPC vbpc_s VDDA sg13_lv_pmos w=0.8u l=0.5u m=26
 xvbpc_sink VBPC VBNS VSS VSS sg13_lv_nmos w=2u l=1u m=2
 xvbpc_off VBPC PDB_A VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 
-* follower current unit, 10 ua
-xvbpf_dio VBPF VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u
-xvbpf_sink vbpf_d VBNS VSS VSS sg13_lv_nmos w=2u l=1u m=2
-xvbpf_sink_cascode VBPF IREF vbpf_d VSS sg13_lv_nmos w=2u l=1u m=2
+* follower current units, 10 ua each
+* three units, so that vbpf, which carries about 16 pf, recovers from the wake
+* helper's landing error in about 50 ns; with one unit the tail was 160 ns at ff_hot
+xvbpf_dio VBPF VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u m=3
+xvbpf_sink vbpf_d VBNS VSS VSS sg13_lv_nmos w=2u l=1u m=6
+xvbpf_sink_cascode VBPF IREF vbpf_d VSS sg13_lv_nmos w=2u l=1u m=6
 xvbpf_off VBPF PDB_A VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 * decoupling, x couples into vbpf through the gate-drain capacitance of ib
 xvbpf_cap VDDA VBPF VDDA VDDA sg13_lv_pmos w=20u l=10u m=6
@@ -116,16 +118,25 @@ xhelp_pk_run help_pk_mid pd_a VDDA VDDA sg13_lv_pmos w=0.15u l=2u
 xhelp_pk_sleep help_pd pd_a VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * vbpf helper, ten units, wired the same way
+* 18 uncascoded sinks stand for 20, which centres the landing error between
+* ss_cold (helper strong) and ff_hot (helper weak)
 xhelp_f help_fd help_fg VDDA VDDA sg13_lv_pmos w=16u l=1u m=10
 xhelp_fn help_fg wake VBPF VSS sg13_lv_nmos w=2u l=0.13u
 xhelp_fp help_fg wake_b VBPF VDDA sg13_lv_pmos w=2u l=0.13u
 xhelp_fr help_fg wake VDDA VDDA sg13_lv_pmos w=0.15u l=2u
-xhelp_fs help_fd help_gate VSS VSS sg13_lv_nmos w=2u l=1u m=17
+xhelp_fs help_fd help_gate VSS VSS sg13_lv_nmos w=2u l=1u m=18
 xhelp_fw VBPF wake help_fd VSS sg13_lv_nmos w=20u l=0.13u
 xhelp_fwp VBPF wake_b help_fd VDDA sg13_lv_pmos w=20u l=0.13u
 xhelp_fk help_fd wake help_fk_mid VDDA sg13_lv_pmos w=0.15u l=2u
 xhelp_fk_run help_fk_mid pd_a VDDA VDDA sg13_lv_pmos w=0.15u l=2u
 xhelp_fk_sleep help_fd pd_a VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* level-shift helper, half as much again sink current during the pulse
+* the bypass capacitor of the follower's level shift is empty after power-down,
+* and through the shift's 37 kohm alone it charged with a 140 ns time constant
+* at ss_cold, which moved x and so the follower current through the output
+* conductance of ib
+xhelp_ls GX help_gate VSS VSS sg13_lv_nmos w=2u l=1u
 
 * wire estimates
 cw_vbp VBP VDDA 50f
