@@ -36,7 +36,7 @@ The plan was reviewed before any circuit existed, by hand calculation against th
      - tt, model row: a model with one output gain cannot follow the bow of the output path.
      - high
      - The model takes the output path's static transfer from the same run as the segment currents.
-     - model bench (not built yet, listed in signoff/pending)
+     - model bench at tt, three mismatch samples, with the static transfer taken at the sixteen thermometer codes and code 255
    * - R6
      - ss_cold, 1.08 V: the ON switch needs 0.57 to 0.6 V and the stack 1.09 V.
      - medium

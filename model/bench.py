@@ -76,6 +76,8 @@ def probed_top(root):
 
 
 def expand(text, root):
+    if "PDK_ROOT" not in os.environ:
+        raise BenchError("PDK_ROOT is not set")
     return text.replace("$PDK_ROOT", os.environ["PDK_ROOT"]).replace("$ROOT", str(root))
 
 
