@@ -204,3 +204,42 @@ Rows still open
 The segment INL row was attacked three times. Units of 2 x 4 um halved the cell sigma (array alone 0.77 to 0.27 LSB worst at tt on the schematic). The output mirror went to 0.3 um and the floor cascode to one unit (mirror part of the bow 0.25 to 0.20 LSB sigma). M3 and M5 were doubled (copy part 0.21 to 0.07 LSB sigma). On the extracted core the row still misses at every corner, and one sample (18) is worst at all four, which points at the output mirror's part of the bow. Its cure (a longer mirror with the IOUT headroom to carry it, or a mirror nearer weak inversion) costs the speed at code 0 and the M5 cascode's headroom at ss_cold.
 
 The wake-up row was attacked three times. Wide transmission gates for the helper drains brought ss_cold from 359 to 240 ns on the schematic. After the array resize, 16 um helper gate switches brought tt back from 496 to 212 ns. A lower-resistance level shift (above) mended ss_cold but not ff_hot, and was not taken.
+
+Model bench
+===========
+
+The entries below were met while the model bench was brought up on the extracted core at tt, between commits 0c9b123 and 4ab62ec, with the first cut of the real-number model.
+
+Slow tail after a full-scale step
+---------------------------------
+The model bench first held its codes in rising order from code 0, straight after the ramp's code 255. A scratch copy of its deck with eight ramp codes and 1 us holds (mismatch sample 1) showed IOUT still 213 nA (1.2 LSB) from its final value one period after the full-scale fall, shrinking by a third each period (a time constant near 125 ns), while OUT was 0.39 mV (0.2 LSB) off. After a 16-unit step IOUT was 13 nA off after one period and 0.8 nA (0.004 LSB) after 400 ns. The holds now step down from the ramp's last code and last 400 ns each, so no hold follows a full-scale step.
+
+Wake-up overshoot at the first code
+-----------------------------------
+In the same runs OUT stays at its power-down level for about 75 ns after PD is released, overshoots the code-0 level by 14 LSB and then settles with a time constant near 75 ns. The ramp's code 0, read 449 ns after the release, is still 0.07 to 0.1 LSB high, and the endpoint fit carries that offset into every code. The model's wake-up is first order and cannot follow a dead time or an overshoot, so its time constant is taken from the 10 to 90 % rise alone (1.9 ns) and its code 0 has settled. This offset is the worst difference of the model row, as `signoff sim signoff/felspar_ramp.toml model --corner tt --samples 3 -j 2` on commit 4493c1c gave it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - worst difference (LSB)
+     - at code
+     - ramp INL (LSB)
+     - model INL (LSB)
+   * - 1
+     - 0.105
+     - 5
+     - 0.319
+     - 0.288
+   * - 2
+     - 0.101
+     - 5
+     - 0.135
+     - 0.152
+   * - 3
+     - 0.086
+     - 4
+     - 0.179
+     - 0.137
+
+From code 3 on, the two ramps differ by at most 0.066 LSB before the fit. The largest of those differences sit just below a thermometer step near the top of the ramp (codes 191 to 239 in sample 1) and at code 255 (samples 2 and 3). They were not traced further.

@@ -28,7 +28,7 @@ PD_RELEASE = 100e-9
 # static holds after the ramp, each read 1 ns before the edge that ends it,
 # as the ramp's codes are. they step down from the ramp's last code, so that
 # no hold follows a full-scale step: its tail (about 125 ns at tt) would
-# still leave 1 nA at IOUT after 700 ns, where a 16-unit step leaves 0.8 nA
+# still leave 0.9 nA at IOUT after 700 ns, where a 16-unit step leaves 0.8 nA
 # (0.004 LSB) after 400 ns
 HOLD_START = FIRST_CODE + CODES * PERIOD
 HOLD = 400e-9
