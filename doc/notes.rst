@@ -243,3 +243,5 @@ In the same runs OUT stays at its power-down level for about 75 ns after PD is r
      - 0.137
 
 From code 3 on, the two ramps differ by at most 0.066 LSB before the fit. The largest of those differences sit just below a thermometer step near the top of the ramp (codes 191 to 239 in sample 1) and at code 255 (samples 2 and 3). They were not traced further.
+
+The planted fault lsb_line_skips_register, which feeds the 1-unit line from the CODE0 pin so that its switch moves with the following code, raised the worst difference to 2.09 and 2.08 LSB in samples 1 and 2 of the same command with `--samples 2` on a copy of the tree with the patch applied.
