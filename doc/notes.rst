@@ -206,7 +206,7 @@ The segment INL row was attacked three times. Units of 2 x 4 um halved the cell 
 The wake-up row was attacked three times. Wide transmission gates for the helper drains brought ss_cold from 359 to 240 ns on the schematic. After the array resize, 16 um helper gate switches brought tt back from 496 to 212 ns. A lower-resistance level shift (above) mended ss_cold but not ff_hot, and was not taken.
 
 Logic through the stock flow
-============================
+=====================
 
 ramp_logic goes through the kit's stock OpenROAD flow by `make flow`, which runs flow/run.sh on flow/config.mk and flow/ramp_logic.sdc in build/flow/orfs. The flow repairs at the slow and fast Liberty corners together (sg13g2_stdcell_slow_1p08V_125C and sg13g2_stdcell_fast_1p32V_m40C) with a hold margin of 0.2 ns on two threads. The script then times 6_final.odb with the flow's extracted SPEF in one openroad session for each corner, and reads the router's violations from its log and the antenna check from a fresh check_antennas. The 5 % derate, early and late on cells and nets, is set in the SDC, so the flow's repairs see it too. The block is 103 um square with 1404 um2 of cells: the 19 registers, a decoder of 20 gates, a clock tree of one root and four leaf sg13g2_buf_2 with one dummy load, the 28 port buffers and three fanout buffers from placement. A run takes about a minute.
 
@@ -289,3 +289,44 @@ Routed netlist
 The flow's final netlist is committed as rtl/ramp_logic_routed.v. `make routed` runs the flow again, rewrites the file and then runs `make routed-sim`, in which flow/ramp_logic_routed_tb.sv drives eight codes and an asynchronous reset through the netlist and the kit's cell models in Icarus and compares every seg line with the decoder's. The netlist passes all ten checks, as does rtl/ramp_logic.sv. Icarus skips the specify blocks of the cell models with a warning, so this simulation has no delays.
 
 The benches cosimulate build/rtl/ramp_logic.vvp, which `make rtl` builds from rtl/ramp_logic.sv and the ramp_logic_cosim wrapper. `make rtl LOGIC=routed` builds it from rtl/ramp_logic_routed.v and the kit's cell models under the same wrapper, and `make rtl` alone goes back to the RTL. The routed logic runs in ngspice's d_cosim without delays, as above. The wake bench at tt on the schematic (`signoff sim signoff/felspar_ramp.toml wake --corner tt --schematic`, commit 3bd5bdf) gives a wake_ns of 215.69 with either build, in 130 s with the routed logic and 137 s with the RTL. CI keeps the RTL build. The routed one runs without delays, so it shows nothing in these benches that the RTL does not.
+=======
+Model bench
+===========
+
+The entries below were met while the model bench was brought up on the extracted core at tt, between commits 0c9b123 and 4ab62ec, with the first cut of the real-number model.
+
+Slow tail after a full-scale step
+---------------------------------
+The model bench first held its codes in rising order from code 0, straight after the ramp's code 255. A scratch copy of its deck with eight ramp codes and 1 us holds (mismatch sample 1) showed IOUT still 213 nA (1.2 LSB) from its final value one period after the full-scale fall, shrinking by a third each period (a time constant near 125 ns), while OUT was 0.39 mV (0.2 LSB) off. After a 16-unit step IOUT was 13 nA off after one period and 0.8 nA (0.004 LSB) after 400 ns. The holds now step down from the ramp's last code and last 400 ns each, so no hold follows a full-scale step.
+
+Wake-up overshoot at the first code
+-----------------------------------
+In the same runs OUT stays at its power-down level for about 75 ns after PD is released, overshoots the code-0 level by 14 LSB and then settles with a time constant near 75 ns. The ramp's code 0, read 449 ns after the release, is still 0.07 to 0.1 LSB high, and the endpoint fit carries that offset into every code. The model's wake-up is first order and cannot follow a dead time or an overshoot, so its time constant is taken from the 10 to 90 % rise alone (1.9 ns) and its code 0 has settled. This offset is the worst difference of the model row, as `signoff sim signoff/felspar_ramp.toml model --corner tt --samples 3 -j 2` on commit 4493c1c gave it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - worst difference (LSB)
+     - at code
+     - ramp INL (LSB)
+     - model INL (LSB)
+   * - 1
+     - 0.105
+     - 5
+     - 0.319
+     - 0.288
+   * - 2
+     - 0.101
+     - 5
+     - 0.135
+     - 0.152
+   * - 3
+     - 0.086
+     - 4
+     - 0.179
+     - 0.137
+
+From code 3 on, the two ramps differ by at most 0.066 LSB before the fit. The largest of those differences sit just below a thermometer step near the top of the ramp (codes 191 to 239 in sample 1) and at code 255 (samples 2 and 3). They were not traced further.
+
+The planted fault lsb_line_skips_register, which feeds the 1-unit line from the CODE0 pin so that its switch moves with the following code, raised the worst difference to 2.09 and 2.08 LSB in samples 1 and 2 of the same command with `--samples 2` on a copy of the tree with the patch applied.
