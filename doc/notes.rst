@@ -206,7 +206,7 @@ The segment INL row was attacked three times. Units of 2 x 4 um halved the cell 
 The wake-up row was attacked three times. Wide transmission gates for the helper drains brought ss_cold from 359 to 240 ns on the schematic. After the array resize, 16 um helper gate switches brought tt back from 496 to 212 ns. A lower-resistance level shift (above) mended ss_cold but not ff_hot, and was not taken.
 
 Logic through the stock flow
-=====================
+============================
 
 ramp_logic goes through the kit's stock OpenROAD flow by `make flow`, which runs flow/run.sh on flow/config.mk and flow/ramp_logic.sdc in build/flow/orfs. The flow repairs at the slow and fast Liberty corners together (sg13g2_stdcell_slow_1p08V_125C and sg13g2_stdcell_fast_1p32V_m40C) with a hold margin of 0.2 ns on two threads. The script then times 6_final.odb with the flow's extracted SPEF in one openroad session for each corner, and reads the router's violations from its log and the antenna check from a fresh check_antennas. The 5 % derate, early and late on cells and nets, is set in the SDC, so the flow's repairs see it too. The block is 103 um square with 1404 um2 of cells: the 19 registers, a decoder of 20 gates, a clock tree of one root and four leaf sg13g2_buf_2 with one dummy load, the 28 port buffers and three fanout buffers from placement. A run takes about a minute.
 
@@ -289,7 +289,7 @@ Routed netlist
 The flow's final netlist is committed as rtl/ramp_logic_routed.v. `make routed` runs the flow again, rewrites the file and then runs `make routed-sim`, in which flow/ramp_logic_routed_tb.sv drives eight codes and an asynchronous reset through the netlist and the kit's cell models in Icarus and compares every seg line with the decoder's. The netlist passes all ten checks, as does rtl/ramp_logic.sv. Icarus skips the specify blocks of the cell models with a warning, so this simulation has no delays.
 
 The benches cosimulate build/rtl/ramp_logic.vvp, which `make rtl` builds from rtl/ramp_logic.sv and the ramp_logic_cosim wrapper. `make rtl LOGIC=routed` builds it from rtl/ramp_logic_routed.v and the kit's cell models under the same wrapper, and `make rtl` alone goes back to the RTL. The routed logic runs in ngspice's d_cosim without delays, as above. The wake bench at tt on the schematic (`signoff sim signoff/felspar_ramp.toml wake --corner tt --schematic`, commit 3bd5bdf) gives a wake_ns of 215.69 with either build, in 130 s with the routed logic and 137 s with the RTL. CI keeps the RTL build. The routed one runs without delays, so it shows nothing in these benches that the RTL does not.
-=======
+
 Model bench
 ===========
 
