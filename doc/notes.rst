@@ -203,7 +203,7 @@ Rows still open
 ---------------
 The segment INL row was attacked three times. Units of 2 x 4 um halved the cell sigma (array alone 0.77 to 0.27 LSB worst at tt on the schematic). The output mirror went to 0.3 um and the floor cascode to one unit (mirror part of the bow 0.25 to 0.20 LSB sigma). M3 and M5 were doubled (copy part 0.21 to 0.07 LSB sigma). On the extracted core the row still misses at every corner, and one sample (18) is worst at all four, which points at the output mirror's part of the bow. Its cure (a longer mirror with the IOUT headroom to carry it, or a mirror nearer weak inversion) costs the speed at code 0 and the M5 cascode's headroom at ss_cold.
 
-The wake-up row was attacked three times. Wide transmission gates for the helper drains brought ss_cold from 359 to 240 ns on the schematic. After the array resize, 16 um helper gate switches brought tt back from 496 to 212 ns. A lower-resistance level shift (above) mended ss_cold but not ff_hot, and was not taken.
+The wake-up row was attacked three times. Wide transmission gates for the helper drains brought ss_cold from 359 to 240 ns on the schematic. After the array resize, 16 um helper gate switches brought tt back from 496 to 212 ns. A lower-resistance level shift (above) mended ss_cold but not ff_hot, and was not taken. The fourth pass, under Wake-up on the extracted core, met the row.
 
 Logic through the stock flow
 ============================
@@ -330,3 +330,17 @@ In the same runs OUT stays at its power-down level for about 75 ns after PD is r
 From code 3 on, the two ramps differ by at most 0.066 LSB before the fit. The largest of those differences sit just below a thermometer step near the top of the ramp (codes 191 to 239 in sample 1) and at code 255 (samples 2 and 3). They were not traced further.
 
 The planted fault lsb_line_skips_register, which feeds the 1-unit line from the CODE0 pin so that its switch moves with the following code, raised the worst difference to 2.09 and 2.08 LSB in samples 1 and 2 of the same command with `--samples 2` on a copy of the tree with the patch applied.
+
+Wake-up on the extracted core
+=============================
+
+The runs below were made at commit 031be45 with the change of e70f77d applied, on the schematic where it says so and otherwise on the extracted core, with the wake deck's nodes saved in a copy of its run folder.
+
+Two tails after the wake pulse
+------------------------------
+
+With the nodes saved, the wake-up on the schematic (216 ns at tt, 501 ns at ss_cold, 389 ns at ff_hot) showed two slow lines after the pulse. X was 40 to 60 mV low at 500 ns and recovered with a time constant of 100 to 140 ns, because the level-shift bypass capacitor, empty after power-down, charges through the 37 kOhm of the shift, and X moves the follower current through the output conductance of Ib. VBPF ended the pulse 1 to 4 mV off its final level (high at ff_hot, low at ss_cold), since the uncascoded helper sinks sit at the VBPF level and their current follows it, and the single 10 uA reference unit, with about 16 pF on the line, recovered with a time constant near 160 ns at ff_hot. One millivolt on VBPF is about half an LSB at the output, through Ib, I_c and the bias lines that VBPF feeds.
+
+The VBPF reference now has three units (30 uA), so that the line recovers in about 50 ns, and the VBPF helper has 18 sinks in place of 17, which centres its landing error between ss_cold and ff_hot. A helper sink on the level shift (2 um, half as much again as the shift's own sink) charges the bypass capacitor during the pulse. Cascoding the helper sinks on the IREF pin made things worse (421 ns at tt on the schematic), since the end of the pulse kicked VBNS through IREF again.
+
+On the schematic the three VBPF units alone took ff_hot from 389 to 297 ns. With a 1.6 um level-shift helper the extracted core gave 184 ns at ss_hot, 378 ns at ss_cold and 246 ns at ff_hot (`signoff sim signoff/felspar_ramp.toml wake --corner tt,ss_hot,ss_cold,ff_hot`), because X was still 28 mV low at 500 ns at ss_cold. At 2 um the extracted core gave 201 ns at tt, 197 ns at ss_hot, 168 ns at ss_cold and 253 ns at ff_hot, and at 2.4 um 179, 190 and 254 ns at tt, ss_cold and ff_hot. The 2 um helper was taken. The step (37.4 ns worst, at ss_hot), the input impedance (14.4 Ohm worst) and the phase margin (56.1 degrees worst) were unchanged, the sleep current at ff_hot rose from 1.75 to 1.81 uA, and the power at tt rose from 0.859 to 0.884 mW. The whole-ramp DNL at ss_cold, whose first codes carried the wake-up tail, fell from 0.514 to 0.137 LSB (`signoff sim signoff/felspar_ramp.toml ramp --corner tt,ss_cold,ff_hot`).
