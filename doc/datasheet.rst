@@ -8,7 +8,7 @@ Description
 
 Felspar-Ramp is an 8-bit current-steering ramp DAC for the column-parallel single-slope converters of an image sensor. It runs at 20 MS/s from 1.2 V supplies in IHP SG13G2 on the sg13_lv devices, and drives the 1 pF of the column comparators with a ramp from about 0.1 V at code 0 to 0.6 V at code 255 (tt). One LSB is about 1.96 mV.
 
-The array contains 255 PMOS cascode units of 0.39 uA, grouped into fifteen unary cells of 16 units and binary cells of 8, 4, 2 and 1. A switch pair steers each cell either into the summing node (SUM) or into a dump node held near the same level. A flipped-voltage-follower current buffer holds SUM near 0.35 V at every code, so the unit drains do not move with the code and the output impedance of the sources does not bend the ramp. The buffer's copy transistor M5 passes half of the current that the buffer sinks out of IOUT into the output stage. There a pedestal current is subtracted, and a PMOS mirror with a ratio of 4 and a gain-boosted output cascode drives the rest into a kit rppd load of about 2.5 kOhm at OUT.
+The array contains 255 PMOS cascode units of 0.39 uA, grouped into fifteen unary cells of 16 units and binary cells of 8, 4, 2 and 1. A switch pair steers each cell either into the summing node (SUM) or into a dump node held near the same level. A flipped-voltage-follower current buffer holds SUM near 0.29 V (tt) at every code, so the unit drains do not move with the code and the output impedance of the sources does not bend the ramp. The buffer's copy transistor M5 passes half of the current that the buffer sinks out of IOUT into the output stage. There a pedestal current is subtracted, and a PMOS mirror with a ratio of 4 and a gain-boosted output cascode drives the rest into a kit rppd load of about 2.5 kOhm at OUT.
 
 The decoder and retiming register (ramp_logic) turn CODE[7:0] into fifteen thermometer lines and four binary lines on the rising edge of CLK, and nineteen latch drivers pass them to the switch pairs on the falling edge. Every bias line is derived from a 10 uA reference current at IREF. The DAC is powered down between rows by PD, and wake circuits charge the main bias lines when PD falls.
 
@@ -17,7 +17,7 @@ Block diagram
 
 ::
 
-    CODE[7:0], CLK, RST_N     seg[18:0]                 SUM ~0.35 V            IOUT                OUT
+    CODE[7:0], CLK, RST_N     seg[18:0]                 SUM ~0.29 V            IOUT                OUT
     ---> ramp_logic ---> 19 x ramp_driver ---> ramp_core: array -> switches -> follower ---> ramp_output ---> rppd || 1 pF
                                                   ^ VBP, VBPC           DUMP  ^ VBN, VBNF, VBNC,    ^ VBPF, VBNO, VBNOC
     IREF, PD -------------------------> ramp_bias --------------------------- VBNK, VBNS, VBPF ---+

@@ -107,3 +107,18 @@ The plan was reviewed before any circuit existed, by hand calculation against th
      - low
      - felspar_ramp.sp holds kit devices and an instance of ramp_logic, whose Icarus stand-in is benches/ramp_logic_cosim.inc.
      - every whole-circuit bench
+   * - M1
+     - the model row: segment currents and the output path measured in a separate deck come from another mismatch draw than the transistor ramp they are compared with.
+     - high
+     - The model bench takes the ramp and static holds of the model's codes (0, 1, 2, 4, 8 and every sixteenth code) from one transient of one deck, built from spice/felspar_ramp.sp with a 0 V source at IOUT, and steps the holds down from the ramp's last code so that none follows a full-scale step.
+     - model bench, 3 samples at tt; the fault lsb_line_skips_register
+   * - M2
+     - the register's outputs reach latch drivers that close on the same rising edge that launches new data, through two clock buffers; the first constraints assumed the latch's hold.
+     - medium
+     - The drivers' clock load, insertion delay, hold and set-up are measured by benches/interface.sp at five corners, the SDC takes them, and the flow is asked for 0.2 ns of hold slack beyond them.
+     - flow bench (hold slack at the fast corner); make interface
+   * - W1
+     - ss_cold and ff_hot, wake-up: the level-shift bypass capacitor recharges through 37 kOhm after power-down, and VBPF, recovering through a single 10 uA unit, keeps the VBPF helper's landing error for 160 ns.
+     - high
+     - Three VBPF reference units (20 uA more, 0.884 mW at tt), the VBPF helper at 18 sinks, and a level-shift helper sink during the wake pulse. A lower level-shift resistance was rejected, since it cost step and loop margin.
+     - wake bench at every corner; whole-ramp DNL at ss_cold

@@ -1,11 +1,11 @@
 # Felspar-Ramp
 
-Felspar-Ramp is an 8-bit, 20 MS/s current-steering ramp DAC for the column-parallel single-slope converters of an image sensor, in IHP SG13G2 on the 1.2 V sg13_lv devices. A segmented PMOS cascode array (fifteen unary cells of 16 units and binary cells of 8, 4, 2 and 1) steers its current into a summing node that a flipped-voltage-follower current buffer holds near 0.35 V, so every source sees the same drain voltage at every code. Cells that are not steered into the summing node go to a dump node held at about the same level. The buffer's NMOS mirror is folded through a PMOS cascode mirror with a gain-boosted output cascode into a kit rppd load, which drives the 1 pF of the column comparators. The ramp runs from a pedestal of about 0.1 V over a 0.5 V full scale. The DAC sleeps between rows and wakes within a few hundred nanoseconds.
+Felspar-Ramp is an 8-bit, 20 MS/s current-steering ramp DAC for the column-parallel single-slope converters of an image sensor, in IHP SG13G2 on the 1.2 V sg13_lv devices. A segmented PMOS cascode array (fifteen unary cells of 16 units and binary cells of 8, 4, 2 and 1) steers its current into a summing node that a flipped-voltage-follower current buffer holds near 0.29 V at tt, so every source sees the same drain voltage at every code. Cells that are not steered into the summing node go to a dump node held at about the same level. The buffer's NMOS mirror is folded through a PMOS cascode mirror with a gain-boosted output cascode into a kit rppd load, which drives the 1 pF of the column comparators. The ramp runs from a pedestal of about 0.1 V over a 0.5 V full scale. The DAC sleeps between rows and wakes within a few hundred nanoseconds.
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
- CODE,CLK,RST_N        seg[18:0]                     SUM ~0.35 V          IOUT                 OUT
+ CODE,CLK,RST_N        seg[18:0]                     SUM ~0.29 V          IOUT                 OUT
  --> ramp_logic --> 19 x ramp_driver --> ramp_core: array -> switches -> follower --> ramp_output --> rppd || 1 pF
                                             ^  VBP, VBPC           DUMP ^  VBN, VBNF, VBNC,  ^ VBPF, VBNO, VBNOC
  IREF, PD ----------------------------> ramp_bias ------------------------ VBNK, VBPF -------+
@@ -68,17 +68,24 @@ On a fresh machine with the kit (PDK_ROOT), ngspice, Icarus, KLayout's Python mo
     make ramp       # the whole circuit at tt: a full 20 MS/s ramp, its INL, DNL and power, and build/ramp_tt.png
     make layout     # build/layout/ramp_core.gds; make layout-plot redraws layout/ramp_core.png
     make crossings  # each block's shortest bench at the crossing corners of benches/crossings.toml, once
+    make flow       # ramp_logic through the kit's stock OpenROAD flow, with its slacks and violations
+    make interface  # the latch drivers' clock load, insertion delay, set-up and hold at five corners
+    make model-linearity  # segment INL and DNL through the real-number model, 30 samples at each corner
+    make noise      # the output noise estimate from .noise at codes 0, 128 and 255
+    make datasheet RUN=build/signoff/felspar_ramp COMMIT=...  # the datasheet's tables and plots from a run
 
 `make ramp` prints a line each time the code's four MSBs change, taken from the run log while ngspice runs.
 
 | folder | contents |
 |---|---|
 | spice/ | one block a file: ramp_bias, ramp_core (array, switches and follower), ramp_output, ramp_driver, and the top felspar_ramp, which holds kit devices and an instance of ramp_logic |
-| rtl/ | the segment decoder and retiming register, and the wrapper that ngspice's d_cosim runs in Icarus |
+| rtl/ | the segment decoder and retiming register, its routed netlist (written by the flow), and the wrapper that ngspice's d_cosim runs in Icarus |
+| model/ | the real-number model, its ramp bench, the logic's testbench and reset test, and the model bench that compares it with a transistor ramp |
+| flow/ | the ORFS configuration, constraints and script of the logic |
 | layout/ | the klayout.db script of ramp_core, its plot script and the plot |
 | benches/ | one ngspice deck for each figure, the includes they share (the logic's Icarus stand-in among them), and the crossing corners |
 | meas/ | linearity, ramp sampling, settling, the converged-log check and plots in Python, with their tests in tests/ |
 | signoff/ | the two configurations, the copy of the locked limits, and the pending list |
-| doc/ | design review and design notes |
+| doc/ | datasheet, design review and design notes |
 
-The Python measurements need numpy; the tests need pytest and the plots matplotlib.
+The Python measurements need numpy; the tests need pytest and the plots matplotlib. The flow needs OpenROAD Flow Scripts in FLOW_HOME.
