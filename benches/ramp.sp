@@ -33,9 +33,7 @@ set num_threads=1
 * the logic's bridges make ngspice cut trtol to 1; the ramp is read only where each
 * code has settled, so a loose trtol serves (20 moved the sampled codes by 0.2 uV
 * against the default 7 and took 30 % less time)
-* klu took 12 % less time than the default solver over the first 2 us of the
-* extracted ramp at tt, with OUT within 0.01 uV
-option method=gear reltol=3e-4 xtrtol=20 klu
+option method=gear reltol=3e-4 xtrtol=20
 save v(OUT) v(CLK) i(vdda) i(vddd)
 shell cp $ROOT/build/rtl/ramp_logic.vvp .
 tran 1n 13.5u 0 5n

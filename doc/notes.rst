@@ -344,3 +344,8 @@ With the nodes saved, the wake-up on the schematic (216 ns at tt, 501 ns at ss_c
 The VBPF reference now has three units (30 uA), so that the line recovers in about 50 ns, and the VBPF helper has 18 sinks in place of 17, which centres its landing error between ss_cold and ff_hot. A helper sink on the level shift (2 um, half as much again as the shift's own sink) charges the bypass capacitor during the pulse. Cascoding the helper sinks on the IREF pin made things worse (421 ns at tt on the schematic), since the end of the pulse kicked VBNS through IREF again.
 
 On the schematic the three VBPF units alone took ff_hot from 389 to 297 ns. With a 1.6 um level-shift helper the extracted core gave 184 ns at ss_hot, 378 ns at ss_cold and 246 ns at ff_hot (`signoff sim signoff/felspar_ramp.toml wake --corner tt,ss_hot,ss_cold,ff_hot`), because X was still 28 mV low at 500 ns at ss_cold. At 2 um the extracted core gave 201 ns at tt, 197 ns at ss_hot, 168 ns at ss_cold and 253 ns at ff_hot, and at 2.4 um 179, 190 and 254 ns at tt, ss_cold and ff_hot. The 2 um helper was taken. The step (37.4 ns worst, at ss_hot), the input impedance (14.4 Ohm worst) and the phase margin (56.1 degrees worst) were unchanged, the sleep current at ff_hot rose from 1.75 to 1.81 uA, and the power at tt rose from 0.859 to 0.884 mW. The whole-ramp DNL at ss_cold, whose first codes carried the wake-up tail, fell from 0.514 to 0.137 LSB (`signoff sim signoff/felspar_ramp.toml ramp --corner tt,ss_cold,ff_hot`).
+
+KLU in the whole-circuit decks
+------------------------------
+
+KLU took 12 % less time than the default solver over the first 2 us of the extracted ramp at tt, with OUT within 0.01 uV. In the CI run of commit 21b08fd (.ci/run on a clean clone, 3307 s of wall time, 220 CPU-minutes) the ramp at ss_cold then failed its operating point ('Transient op failed, timestep too small'), where the same deck without KLU had run at e70f77d (whole-ramp DNL 0.137 LSB). The decks are back on the default solver. That CI run ended SIGNOFF FAIL for felspar_ramp on this run alone; ramp_core passed.

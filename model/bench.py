@@ -133,7 +133,7 @@ def write_deck(run_dir, root, header, netlist, hold=HOLD):
         ".control\n"
         "set num_threads=1\n"
         "* as in the ramp bench, whose codes are read where they have settled\n"
-        "option method=gear reltol=3e-4 xtrtol=20 klu\n"
+        "option method=gear reltol=3e-4 xtrtol=20\n"
         f"save {' '.join(VECTORS)}\n"
         f"shell cp {root}/build/rtl/ramp_logic.vvp .\n"
         f"tran 1n {stop_time(hold) * 1e9:.0f}n 0 5n\n"
