@@ -83,10 +83,13 @@ build/model/logic_gate.vvp: $(GATE_NETLIST) build/model/sg13g2_cells.v model/fel
 logic-gate: build/model/logic_gate.vvp
 	vvp -n $<
 
-# the drawn core; rebuilt on every call, since it takes about a second
+# the drawn core; rebuilt on every call, since it takes about a second. the kit's
+# pcell library writes its preprocessed modules under a fixed name in the temporary
+# folder and deletes them, so two builds at once (signoff's fault copies) each get
+# a folder of their own
 layout:
-	mkdir -p build/layout
-	$(LAYOUT_PYTHON) layout/ramp_core.py build/layout/ramp_core.gds
+	mkdir -p build/layout/tmp
+	TMPDIR=$(abspath build/layout/tmp) $(LAYOUT_PYTHON) layout/ramp_core.py build/layout/ramp_core.gds
 
 layout-plot: layout
 	$(LAYOUT_PYTHON) layout/png.py build/layout/ramp_core.gds layout/ramp_core.png 900 900

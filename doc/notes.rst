@@ -349,3 +349,22 @@ KLU in the whole-circuit decks
 ------------------------------
 
 KLU took 12 % less time than the default solver over the first 2 us of the extracted ramp at tt, with OUT within 0.01 uV. In the CI run of commit 21b08fd (.ci/run on a clean clone, 3307 s of wall time, 220 CPU-minutes) the ramp at ss_cold then failed its operating point ('Transient op failed, timestep too small'), where the same deck without KLU had run at e70f77d (whole-ramp DNL 0.137 LSB). The decks are back on the default solver. That CI run ended SIGNOFF FAIL for felspar_ramp on this run alone; ramp_core passed.
+
+CI time and the fault builds
+============================
+
+The runs below were made on a clean clone of commit ff04d69 (`.ci/run`, 8 cores, empty HOME) and on the working tree after it.
+
+Two fault builds in the kit's temporary folder
+----------------------------------------------
+
+signoff plants the faults in copies of the project side by side. In that CI run the builds of bypass_left_out (`make layout`) and lsb_line_skips_register (`make rtl layout`) started within a second of each other, and the first stopped in the kit's PCell library with 'No such file or directory: /tmp/via_stack_code_pre.py': the library writes each preprocessed module under a fixed name in the temporary folder and deletes it after loading, so one build deleted the other's file. The fault then had no run, and the run that CI judged before (stop of commit 67dd57a) had passed only because the two builds did not overlap. `make layout` now gives the script a temporary folder in its own build folder (TMPDIR).
+
+Where the CI time goes
+----------------------
+
+Run times read from each run folder of that CI run (deck written to log closed), in seconds, on 8 busy cores: segments 122 runs of 10 to 30 s (2248 s in all), buffer 18 to 23, loop 70 to 114, step 189 to 204, wake 265 to 396, sleep 41 to 93 and 660 at ss_cold, ramp 821 to 895 and 1243 at ss_cold. The model bench took about 21 minutes a sample (a 21.9 us transient: the ramp, then 21 holds of 400 ns). signoff ran the spec rows in 1974 s, the model's three samples ending last, and then the faults, where the model row of lsb_line_skips_register runs its three samples two at a time (signoff passes -j 2 to a fault's run), so about 40 minutes of the wall time were the model bench.
+
+Over 2 us of the extracted ramp at tt, ngspice reported 2808 time points (70 per clock period), 4.3 Newton iterations a point and 131 of its 170 s in device evaluation; dropping the 5 ns step limit gave 4223 points and 206 s.
+
+The model bench now runs the ramp and the holds as two ngspice processes from one netlist at once. The holds run walks a staircase of 16-unit steps to code 255, holds it once unread, then holds the same codes as before. Its OUT at code 0, 1 ns before the first code edge, equals the ramp run's to the last printed digit in both samples of `signoff sim signoff/felspar_ramp.toml model --corner tt --samples 2 -j 2`, which shows one mismatch sample in both (0.082378778 and 0.067345812 V; the two samples differ), and the bench refuses a pair that differs by more than 1 uV. That run gave 0.067 and 0.054 LSB for the model row, with the ramp run taking 12.6 minutes and the holds run 7.5 to 8 minutes with four other ngspice runs on the machine.

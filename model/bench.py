@@ -25,23 +25,29 @@ READ_BEFORE = 1e-9
 EDGE = 0.1e-9
 PD_RELEASE = 100e-9
 
-# static holds after the ramp, each read 1 ns before the edge that ends it,
-# as the ramp's codes are. they step down from the ramp's last code, so that
-# no hold follows a full-scale step: its tail (about 125 ns at tt) would
-# still leave 0.9 nA at IOUT after 700 ns, where a 16-unit step leaves 0.8 nA
-# (0.004 LSB) after 400 ns
-HOLD_START = FIRST_CODE + CODES * PERIOD
+# the ramp and the static holds run as two ngspice processes side by side,
+# from one netlist, so they hold one mismatch sample; their OUT at code 0,
+# before the first code edge, must agree to SAME_SAMPLE_V
+RAMP_STOP = FIRST_CODE + CODES * PERIOD + PERIOD + 5e-9
+SAME_SAMPLE_V = 1e-6
+
+# static holds, each read 1 ns before the edge that ends it, as the ramp's
+# codes are. a staircase of 16-unit steps and one unread hold of the last code
+# lead in; the holds then step down, so that no hold follows a full-scale
+# step: its tail (about 125 ns at tt) would still leave 0.9 nA at IOUT after
+# 700 ns, where a 16-unit step leaves 0.8 nA (0.004 LSB) after 400 ns
 HOLD = 400e-9
 PATH_CODES = [16 * k for k in range(UNARY + 1)] + [CODES - 1]
 BINARY_CODES = [1 << bit for bit in range(BINARY)]
 HOLD_CODES = PATH_CODES[:0:-1] + BINARY_CODES[::-1] + [0]
+STAIRCASE = PATH_CODES[1:-1]
+HOLD_START = FIRST_CODE + (len(STAIRCASE) + 1) * PERIOD
 
 # summing-node impedance at 10 MHz, worst over code, from the buffer bench in
 # the CI run of commit 445ff66 (.ci/run, extracted core); the model uses it
 # only for its summing-node level
 ZIN_OHM = {"tt": 10.3, "ss_hot": 14.8, "ss_cold": 8.7, "ff_hot": 14.4}
 
-WAVEFORM = "model.txt"
 VECTORS = ["v(OUT)", "v(CLK)", "v.xdut.viout#branch", "v(xdut.SUM)", "v(xdut.SW18)", "v(PD)"]
 TOP = "felspar_ramp_probed"
 
@@ -81,16 +87,22 @@ def expand(text, root):
     return text.replace("$PDK_ROOT", os.environ["PDK_ROOT"]).replace("$ROOT", str(root))
 
 
-def code_sequence(hold):
-    """(time, code) at which each code is applied: the ramp, then the holds."""
-    steps = [(FIRST_CODE + code * PERIOD, code) for code in range(CODES)]
-    steps += [(HOLD_START + index * hold, code) for index, code in enumerate(HOLD_CODES)]
+def ramp_sequence():
+    """(time, code) at which each code of the ramp is applied."""
+    return [(FIRST_CODE + code * PERIOD, code) for code in range(CODES)]
+
+
+def hold_sequence(hold):
+    """(time, code) of the staircase, the unread lead-in hold and the holds."""
+    steps = [(FIRST_CODE + index * PERIOD, code) for index, code in enumerate([0] + STAIRCASE)]
+    steps.append((HOLD_START, HOLD_CODES[0]))
+    steps += [(HOLD_START + (index + 1) * hold, code) for index, code in enumerate(HOLD_CODES)]
     return steps
 
 
-def stop_time(hold):
+def hold_stop(hold):
     # past the clock edge that ends the last hold
-    return HOLD_START + len(HOLD_CODES) * hold + PERIOD + 5e-9
+    return HOLD_START + (len(HOLD_CODES) + 1) * hold + PERIOD + 5e-9
 
 
 def code_source(bit, steps):
@@ -105,8 +117,8 @@ def code_source(bit, steps):
     return f"vcode{bit} code{bit}_source 0 pwl({' '.join(points)})"
 
 
-def write_deck(run_dir, root, header, netlist, hold=HOLD):
-    """Write the top and the deck into the run folder and return the deck's path."""
+def write_deck(run_dir, root, header, netlist, name, steps, stop):
+    """Write the top and the deck NAME.sp into the run folder and return the deck's path."""
     top = run_dir / "felspar_ramp_probed.sp"
     top.write_text(probed_top(root))
 
@@ -114,19 +126,18 @@ def write_deck(run_dir, root, header, netlist, hold=HOLD):
     whole = replace_once(whole, r"^\.include \S*/spice/felspar_ramp\.sp$",
                          f".include {top}", "benches/whole_circuit.inc")
 
-    # the stimulus of the ramp bench, with its code pulses continued by the holds
+    # the stimulus of the ramp bench, with its code pulses replaced by the steps
     ramp = expand((root / "benches" / "ramp.sp").read_text(), root)
     body = ramp.split("\n", 1)[1].split(".control", 1)[0]
     body = replace_once(body, r"^\.include \S*/benches/whole_circuit\.inc$",
                         whole.replace("\\", "\\\\"), "benches/ramp.sp")
-    steps = code_sequence(hold)
     for bit in range(8):
         body = replace_once(body, rf"^vcode{bit} .*$", code_source(bit, steps), "benches/ramp.sp")
     body = replace_once(body, r"^(xdut .*) felspar_ramp$", rf"\1 {TOP}", "benches/ramp.sp")
 
-    deck = run_dir / "model.sp"
+    deck = run_dir / f"{name}.sp"
     deck.write_text(
-        "model: the whole circuit through a full ramp, then static holds of the model's codes\n"
+        f"model {name}: the whole circuit through the codes of the model bench\n"
         f".include {header}\n"
         f".include {netlist}\n"
         f"{body}\n"
@@ -136,8 +147,8 @@ def write_deck(run_dir, root, header, netlist, hold=HOLD):
         "option method=gear reltol=3e-4 xtrtol=20\n"
         f"save {' '.join(VECTORS)}\n"
         f"shell cp {root}/build/rtl/ramp_logic.vvp .\n"
-        f"tran 1n {stop_time(hold) * 1e9:.0f}n 0 5n\n"
-        f"wrdata {WAVEFORM} {' '.join(VECTORS)}\n"
+        f"tran 1n {stop * 1e9:.0f}n 0 5n\n"
+        f"wrdata {name}.txt {' '.join(VECTORS)}\n"
         ".endc\n"
         ".end\n")
     return deck
@@ -150,6 +161,30 @@ def run(command, run_dir, log):
     if result.returncode != 0:
         raise BenchError(f"{command[0]} exited with {result.returncode}, see {log}")
     return text
+
+
+def run_side_by_side(decks, run_dir):
+    """Run each deck in its own ngspice process at once; return their logs."""
+    handles, processes = [], []
+    for deck in decks:
+        handle = open(run_dir / f"{deck.stem}.log", "w")
+        handles.append(handle)
+        processes.append(subprocess.Popen(["ngspice", "-b", deck.name], cwd=run_dir,
+                                          stdout=handle, stderr=subprocess.STDOUT))
+    codes = [process.wait() for process in processes]
+    for handle in handles:
+        handle.close()
+    for deck, code in zip(decks, codes):
+        if code != 0:
+            raise BenchError(f"ngspice exited with {code}, see {deck.stem}.log")
+    return [(run_dir / f"{deck.stem}.log").read_text(errors="replace") for deck in decks]
+
+
+def read_run(run_dir, name, stop):
+    t, vectors = read_wrdata(run_dir / f"{name}.txt", len(VECTORS))
+    if t[-1] < stop * (1 - 1e-6):
+        raise BenchError(f"the {name} transient stopped at {t[-1] * 1e9:.1f} ns")
+    return t, vectors
 
 
 def check_ngspice(text):
@@ -183,7 +218,7 @@ def edge_near(edges, time, tolerance=5e-9):
 def read_holds(t, clk, vectors, threshold, hold=HOLD):
     """Each vector at the end of each hold, a row per hold code."""
     edges = falling_edges(t, clk, threshold)
-    ends = [edge_near(edges, HOLD_START + (index + 1) * hold + PERIOD) - READ_BEFORE
+    ends = [edge_near(edges, HOLD_START + (index + 2) * hold + PERIOD) - READ_BEFORE
             for index in range(len(HOLD_CODES))]
     return np.array([[np.interp(end, t, vector) for vector in vectors] for end in ends])
 
@@ -242,8 +277,8 @@ def compare(ramp_codes, ramp_values, model_codes, model_values):
     }
 
 
-def dynamics(t, out, clk, switch, pd, threshold, out_code0, steps, hold=HOLD):
-    """Driver delay, output time constant and wake time constant, in ns.
+def edge_dynamics(t, out, clk, switch, threshold, steps, hold=HOLD):
+    """Driver delay and output time constant, in ns, from the holds run.
 
     steps holds OUT at the end of the first two holds, whose change moves
     the switch of the 8-unit cell.
@@ -251,25 +286,40 @@ def dynamics(t, out, clk, switch, pd, threshold, out_code0, steps, hold=HOLD):
     vddd = float(np.max(clk))
 
     # the fall from the first hold into the second
-    edge = edge_near(falling_edges(t, clk, threshold), HOLD_START + hold + PERIOD)
+    edge = edge_near(falling_edges(t, clk, threshold), HOLD_START + 2 * hold + PERIOD)
     switched = crossing(t, switch, 0.5 * vddd, edge - 1e-9)
     start, final = steps
     settled = crossing(t, out, final + (start - final) / np.e, switched)
+    return {
+        "driver_ns": (switched - edge) * 1e9,
+        "tau_ns": (settled - switched) * 1e9,
+    }
 
-    # power-down released with code 0 at the switches. the output rises after
-    # a dead time of about 75 ns and overshoots, neither of which a first-order
-    # recovery can follow, so its time constant is taken from the 10 to 90 %
-    # rise alone; the overshoot's tail is left for the comparison to show
+
+def wake_dynamics(t, out, pd, vddd, out_code0):
+    """Wake time constant, in ns, from the ramp run.
+
+    power-down is released with code 0 at the switches. the output rises after
+    a dead time of about 75 ns and overshoots, neither of which a first-order
+    recovery can follow, so its time constant is taken from the 10 to 90 %
+    rise alone; the overshoot's tail is left for the comparison to show
+    """
     released = crossing(t, pd, 0.5 * vddd, PD_RELEASE - 1e-9, rising=False)
     asleep = float(np.interp(released, t, out))
     rise = out_code0 - asleep
     low = crossing(t, out, asleep + 0.1 * rise, released)
     high = crossing(t, out, asleep + 0.9 * rise, low)
-    return {
-        "driver_ns": (switched - edge) * 1e9,
-        "tau_ns": (settled - switched) * 1e9,
-        "wake_ns": (high - low) / np.log(9) * 1e9,
-    }
+    return {"wake_ns": (high - low) / np.log(9) * 1e9}
+
+
+def same_sample(ramp_run, hold_run):
+    """OUT of both runs just before the first code edge, which must agree."""
+    at = FIRST_CODE - READ_BEFORE
+    levels = [float(np.interp(at, t, vectors[0])) for t, vectors in (ramp_run, hold_run)]
+    if not abs(levels[0] - levels[1]) <= SAME_SAMPLE_V:
+        raise BenchError(f"OUT at {at * 1e9:.0f} ns differs between the ramp and the holds runs "
+                         f"({levels[0]:.9f} V, {levels[1]:.9f} V): not one mismatch sample")
+    return levels
 
 
 def main(argv=None):
@@ -292,22 +342,30 @@ def main(argv=None):
         if corner not in ZIN_OHM:
             raise BenchError(f"no buffer impedance known for corner {corner}")
 
-        # transistors
-        deck = write_deck(run_dir, root, header, netlist, hold)
-        check_ngspice(run(["ngspice", "-b", deck.name], run_dir, "ngspice.log"))
-        t, vectors = read_wrdata(run_dir / WAVEFORM, len(VECTORS))
-        if t[-1] < stop_time(hold) * (1 - 1e-6):
-            raise BenchError(f"the transient stopped at {t[-1] * 1e9:.1f} ns")
-        out, clk, iout, summing, switch, pd = vectors
+        # transistors: the ramp and the holds side by side
+        decks = [write_deck(run_dir, root, header, netlist, "ramp", ramp_sequence(), RAMP_STOP),
+                 write_deck(run_dir, root, header, netlist, "holds", hold_sequence(hold),
+                            hold_stop(hold))]
+        for text in run_side_by_side(decks, run_dir):
+            check_ngspice(text)
+        ramp_run = read_run(run_dir, "ramp", RAMP_STOP)
+        hold_run = read_run(run_dir, "holds", hold_stop(hold))
+        code0 = same_sample(ramp_run, hold_run)
+
+        t, (out, clk, iout, summing, switch, pd) = ramp_run
         threshold = 0.5 * (clk.min() + clk.max())
         ramp_codes, ramp_values = ramp_from_waveform(t, out, clk, threshold, FIRST_EDGE_AFTER,
                                                      read_before=READ_BEFORE)
-        ramp_table = np.column_stack((ramp_codes, ramp_values))
-        np.savetxt(run_dir / "ramp.txt", ramp_table, fmt=["%d", "%.12e"], header="code out_v")
+        if len(ramp_codes) != CODES:
+            raise BenchError(f"the ramp run gave {len(ramp_codes)} codes")
+        np.savetxt(run_dir / "ramp_codes.txt", np.column_stack((ramp_codes, ramp_values)),
+                   fmt=["%d", "%.12e"], header="code out_v")
+        wake = wake_dynamics(t, out, pd, float(np.max(clk)), ramp_values[0])
 
+        t, (out, clk, iout, summing, switch, pd) = hold_run
         readings = read_holds(t, clk, [iout, out, summing], threshold, hold)
         holds = dict(zip(HOLD_CODES, readings))
-        np.savetxt(run_dir / "holds.txt", np.column_stack((HOLD_CODES, readings)),
+        np.savetxt(run_dir / "holds_read.txt", np.column_stack((HOLD_CODES, readings)),
                    fmt=["%d", "%.12e", "%.12e", "%.12e"], header="code iout_a out_v sum_v")
 
         # parameters
@@ -315,10 +373,10 @@ def main(argv=None):
                             {code: row[1] for code, row in holds.items()})
         values["zin_ohm"] = ZIN_OHM[corner]
         values["sum_v"] = holds[0][2]
-        values.update(dynamics(t, out, clk, switch, pd, threshold, ramp_values[0],
-                               readings[:2, 1], hold))
+        values.update(edge_dynamics(t, out, clk, switch, threshold, readings[:2, 1], hold))
+        values.update(wake)
         write_parameters(run_dir / "params.txt", values, [
-            f"static holds and edges of the transistor run at {corner} ({run_dir.name})",
+            f"static holds and edges of the transistor runs at {corner} ({run_dir.name})",
             "zin_ohm from the buffer bench at the same corner, CI run of commit 445ff66"])
 
         # model
@@ -333,6 +391,8 @@ def main(argv=None):
         print(f"model.bench: {error}", file=sys.stderr)
         return 1
 
+    print(f"OUT at code 0 before its first edge: {code0[0]:.9f} V in the ramp run, "
+          f"{code0[1]:.9f} V in the holds run")
     for name in ("tau_ns", "driver_ns", "wake_ns"):
         print(f"model parameter {name} {values[name]:.4g}")
     print(f"worst difference at code {figures['error_code']}")

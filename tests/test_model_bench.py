@@ -4,9 +4,10 @@ import pytest
 from conftest import CASES, ROOT, run_module
 from meas import MeasurementError
 from meas.linearity import read_ramp
-from model.bench import (BINARY_CODES, HOLD, HOLD_CODES, HOLD_START, PATH_CODES, PERIOD,
-                         BenchError, code_sequence, code_source, compare, dynamics,
-                         parameters, probed_top, read_holds)
+from model.bench import (BINARY_CODES, FIRST_CODE, HOLD, HOLD_CODES, HOLD_START, PATH_CODES,
+                         PERIOD, BenchError, code_source, compare, edge_dynamics, hold_sequence,
+                         hold_stop, parameters, probed_top, ramp_sequence, read_holds,
+                         same_sample, wake_dynamics)
 
 # cells of 16.25, 16.5, ... uA, binary cells of 1.1, 2.1, 4.1 and 8.1 uA on a 10 uA offset
 OFFSET = 10e-6
@@ -68,37 +69,51 @@ def clock(t):
 
 
 def test_holds_read_at_the_end_of_each_hold():
-    t = np.arange(0, HOLD_START + (len(HOLD_CODES) + 1) * HOLD + 2 * PERIOD, 0.05e-9)
-    # a step to each hold's level on its edge, decaying with 20 ns, and a slope
-    # in time that shows the reading instant
+    t = np.arange(0, hold_stop(HOLD), 0.05e-9)
+    # a step to each hold's level on its edge, after the unread lead-in hold,
+    # and a slope in time that shows the reading instant
     level = np.zeros_like(t)
     for index, code in enumerate(HOLD_CODES):
-        start = HOLD_START + index * HOLD + PERIOD
+        start = HOLD_START + (index + 1) * HOLD + PERIOD
         level[t >= start] = code
     values = level + 1e-3 * t / 1e-9
     readings = read_holds(t, clock(t), [values], 0.6)
-    ends = HOLD_START + (np.arange(len(HOLD_CODES)) + 1) * HOLD + PERIOD - 1e-9
+    ends = HOLD_START + (np.arange(len(HOLD_CODES)) + 2) * HOLD + PERIOD - 1e-9
     assert readings[:, 0] == pytest.approx(np.array(HOLD_CODES) + 1e-3 * ends / 1e-9, abs=2e-4)
 
 
-def test_dynamics_known_answer():
-    t = np.arange(0, HOLD_START + 3 * HOLD, 0.01e-9)
+def test_edge_dynamics_known_answer():
+    t = np.arange(0, HOLD_START + 4 * HOLD, 0.01e-9)
     clk = clock(t)
-    edge = HOLD_START + HOLD + PERIOD
+    edge = HOLD_START + 2 * HOLD + PERIOD
     switch = np.where(t >= edge + 2e-9, 0.0, 1.2)
-    pd = np.where(t >= 100e-9, 0.0, 1.2)
 
-    # a wake from 0 to 0.1 V with 30 ns after 40 ns of nothing, then the fall
-    # from 0.6 to 0.1 V with 8 ns
-    out = np.where(t > 140e-9, 0.1 * (1 - np.exp(-(t - 140e-9) / 30e-9)), 0.0)
+    # the fall from 0.6 to 0.1 V with 8 ns, 2 ns after the edge
+    out = np.full_like(t, 0.6)
     late = t > edge + 2e-9
-    out[t > 1e-6] = 0.6
     out[late] = 0.1 + 0.5 * np.exp(-(t[late] - edge - 2e-9) / 8e-9)
 
-    figures = dynamics(t, out, clk, switch, pd, 0.6, 0.1, (0.6, 0.1))
+    figures = edge_dynamics(t, out, clk, switch, 0.6, (0.6, 0.1))
     assert figures["driver_ns"] == pytest.approx(2.0, abs=0.02)
     assert figures["tau_ns"] == pytest.approx(8.0, abs=0.02)
+
+
+def test_wake_dynamics_known_answer():
+    t = np.arange(0, 1e-6, 0.01e-9)
+    pd = np.where(t >= 100e-9, 0.0, 1.2)
+    # a wake from 0 to 0.1 V with 30 ns after 40 ns of nothing
+    out = np.where(t > 140e-9, 0.1 * (1 - np.exp(-(t - 140e-9) / 30e-9)), 0.0)
+    figures = wake_dynamics(t, out, pd, 1.2, 0.1)
     assert figures["wake_ns"] == pytest.approx(30.0, abs=0.1)
+
+
+def test_same_sample_agrees_and_refuses():
+    t = np.arange(0, 1e-6, 1e-9)
+    out = 0.1 + 0 * t
+    ramp_run = (t, [out])
+    assert same_sample(ramp_run, (t, [out + 0.5e-6])) == pytest.approx([0.1, 0.1000005])
+    with pytest.raises(BenchError, match="not one mismatch sample"):
+        same_sample(ramp_run, (t, [out + 2e-3]))
 
 
 # comparison
@@ -172,20 +187,31 @@ def pwl_levels(source, times):
     return np.interp(times, knots, levels)
 
 
-def test_code_sources_follow_the_ramp_pulses():
-    steps = code_sequence(HOLD)
+def codes_at(steps, middles):
+    return list(sum((pwl_levels(code_source(bit, steps), middles) * (1 << bit)).astype(int)
+                    for bit in range(8)))
 
-    # bit 7 rises at 6850 ns, as in benches/ramp.sp, and stays high down to the hold of 128
+
+def test_ramp_code_sources_follow_the_ramp_pulses():
+    steps = ramp_sequence()
+
+    # bit 7 rises at 6850 ns, as in benches/ramp.sp, and stays high
     points = code_source(7, steps).split("pwl(")[1].split()
-    assert [value.rstrip("n") for value in points[2:10:2]] == ["6850.0000", "6850.1000",
-                                                               "16850.0000", "16850.1000"]
+    assert [value.rstrip("n") for value in points[2:6:2]] == ["6850.0000", "6850.1000"]
+    assert len(points) == 6
 
-    # the code between the edges, the ramp and then each hold
-    middles = [450e-9 + (k + 0.5) * PERIOD for k in range(256)]
-    middles += [HOLD_START + (index + 0.5) * HOLD for index in range(len(HOLD_CODES))]
-    codes = sum((pwl_levels(code_source(bit, steps), middles) * (1 << bit)).astype(int)
-                for bit in range(8))
-    assert list(codes) == list(range(256)) + HOLD_CODES
+    middles = [FIRST_CODE + (k + 0.5) * PERIOD for k in range(256)]
+    assert codes_at(steps, middles) == list(range(256))
+
+
+def test_hold_code_sources():
+    steps = hold_sequence(HOLD)
+    # code 0 until the ramp's first code edge, then the staircase, the lead-in and the holds
+    assert steps[0] == (FIRST_CODE, 0)
+    middles = [FIRST_CODE + (k + 0.5) * PERIOD for k in range(16)]
+    middles += [HOLD_START + (index + 0.5) * HOLD for index in range(len(HOLD_CODES) + 1)]
+    assert codes_at(steps, middles) == PATH_CODES[:-1] + [255] + HOLD_CODES
+    assert hold_stop(HOLD) > HOLD_START + (len(HOLD_CODES) + 1) * HOLD + PERIOD
 
 
 def test_without_a_run_folder_fails():
