@@ -358,7 +358,7 @@ The runs below were made on a clean clone of commit ff04d69 (`.ci/run`, 8 cores,
 Two fault builds in the kit's temporary folder
 ----------------------------------------------
 
-signoff plants the faults in copies of the project side by side. In that CI run the builds of bypass_left_out (`make layout`) and lsb_line_skips_register (`make rtl layout`) started within a second of each other, and the first stopped in the kit's PCell library with 'No such file or directory: /tmp/via_stack_code_pre.py': the library writes each preprocessed module under a fixed name in the temporary folder and deletes it after loading, so one build deleted the other's file. The fault then had no run, and the run that CI judged before (stop of commit 67dd57a) had passed only because the two builds did not overlap. `make layout` now gives the script a temporary folder in its own build folder (TMPDIR).
+signoff plants the faults in copies of the project side by side. In that CI run the builds of bypass_left_out (`make layout`) and lsb_line_skips_register (`make rtl layout`) started within a second of each other, and the first stopped in the kit's PCell library with 'No such file or directory: /tmp/via_stack_code_pre.py': the library writes each preprocessed module under a fixed name in the temporary folder and deletes it after loading, so one build deleted the other's file. The fault then had no run. Earlier CI runs caught this fault, so there the two builds had not collided. `make layout` now gives the script a temporary folder in its own build folder (TMPDIR).
 
 Where the CI time goes
 ----------------------
