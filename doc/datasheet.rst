@@ -194,7 +194,7 @@ Power-down and wake-up
 
 PD high turns the analog blocks off. Every power-down switch takes its gate from a level shifter into the VDDA domain, so VDDD may sit below VDDA. The reference current keeps flowing into its diode at IREF, the bias lines are pulled to their off levels, the output cascode is turned off and OUT falls to near VSS. RST_N should be held low while PD is high. The register then holds code 0, and the power-down current rows are measured in that state.
 
-When PD falls, a wake pulse of about 100 ns connects helper diodes to VBP and VBPF. Each is ten times the replica that sets its line (the array replica for VBP, the follower's current unit for VBPF), at the replica's own length and current density, so both lines land near their level at the corner before the replicas take over. The wake-up row releases PD and RST_N together at code 128. The code is then taken on the next rising edge of CLK and reaches the switches on the falling edge after it, and those 50 ns are counted. Wake-up ends when OUT stays within 1 LSB of its value 2 us after the release.
+When PD falls, a wake pulse of about 100 ns connects helper diodes to VBP and VBPF, so both lines land near their level at the corner before their references take over. The VBP helper is ten times the array replica, at the replica's own length and current density. The VBPF helper has ten units of the VBPF reference device against the reference's three, fed by 18 sink units against the reference's six, so it runs at nearly the reference's current density. During the same pulse a third helper adds half of the level-shift sink's current to it, which charges the level shift's bypass capacitor, empty after power-down. The wake-up row releases PD and RST_N together at code 128. The code is then taken on the next rising edge of CLK and reaches the switches on the falling edge after it, and those 50 ns are counted. Wake-up ends when OUT stays within 1 LSB of its value 2 us after the release.
 
 .. figure:: wake.png
    :width: 800
