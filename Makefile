@@ -174,8 +174,9 @@ noise: layout
 RUN ?= build/signoff/felspar_ramp
 CORE_RUN ?= $(dir $(RUN))ramp_core
 COMMIT ?=
+RUN_COMMAND ?= make signoff
 datasheet: python
-	$(PYTHON) -m meas.characteristics $(RUN) $(if $(COMMIT),--commit $(COMMIT)) --core $(CORE_RUN) \
+	$(PYTHON) -m meas.characteristics $(RUN) $(if $(COMMIT),--commit $(COMMIT)) --core $(CORE_RUN) --run-command "$(RUN_COMMAND)" \
 	    --table doc/characteristics.rst --logic doc/logic.rst --layout doc/layout.rst --name doc/run_name.rst
 	$(PYTHON) -m meas.figures $(RUN) $(if $(COMMIT),--commit $(COMMIT)) --ramp doc/ramp.png --step doc/step.png --wake doc/wake.png
 
