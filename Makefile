@@ -175,7 +175,9 @@ RUN ?= build/signoff/felspar_ramp
 CORE_RUN ?= $(dir $(RUN))ramp_core
 COMMIT ?=
 RUN_COMMAND ?= make signoff
-datasheet: python
+datasheet: python build/model/ramp_tb.vvp
+	$(PYTHON) -m model.linearity $(RUN) --vvp build/model/ramp_tb.vvp --table doc/model_linearity.txt \
+	    --name "the segments runs of the $(RUN_COMMAND) run$(if $(COMMIT), of commit $(COMMIT))"
 	$(PYTHON) -m meas.characteristics $(RUN) $(if $(COMMIT),--commit $(COMMIT)) --core $(CORE_RUN) --run-command "$(RUN_COMMAND)" \
 	    --table doc/characteristics.rst --logic doc/logic.rst --layout doc/layout.rst --name doc/run_name.rst
 	$(PYTHON) -m meas.figures $(RUN) $(if $(COMMIT),--commit $(COMMIT)) --ramp doc/ramp.png --step doc/step.png --wake doc/wake.png

@@ -165,6 +165,14 @@ The whole-ramp rows come from the complete circuit with the logic running in Ica
 
    Whole ramp at OUT with its INL and DNL, at tt and at the corner with the worst whole-ramp DNL, from |run|, plotted by ``make datasheet``.
 
+Linearity through the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The real-number model (model/felspar_ramp_model.sv) builds the whole ramp from the nineteen segment currents and the output path's transfer of one mismatch sample. Fed with the segments bench's results of every sample of |run|, it gives the INL and DNL of the whole ramp through the model at each corner, beside the segments bench's own figures for the same samples; the sample that gives each worst figure is in brackets, and the last column is the largest difference of the two INL figures over the samples. model/linearity.py writes the table through ``make datasheet``; ``make model-linearity`` does the same with segments runs of its own, outside CI. The model row holds the model to whole transistor ramps at tt only, in three samples, so the other corners rest on the model's equations and not on a comparison there.
+
+.. include:: model_linearity.txt
+   :literal:
+
 Output noise
 ~~~~~~~~~~~~
 

@@ -56,6 +56,7 @@ def main(argv=None):
     parser.add_argument("run", help="output folder of signoff sim on the segments bench")
     parser.add_argument("--vvp", required=True, help="compiled model/ramp_tb.sv")
     parser.add_argument("--table", required=True, help="table to write")
+    parser.add_argument("--name", help="the run's name for the table's first line (default: its folder)")
     args = parser.parse_args(argv)
 
     work = os.path.join(args.run, "model")
@@ -98,7 +99,7 @@ def main(argv=None):
               "INL difference")
     widths = [max(len(str(row[column])) for row in [header] + rows) for column in range(len(header))]
     with open(args.table, "w") as handle:
-        handle.write(f"# written by model/linearity.py from {args.run}\n")
+        handle.write(f"# written by model/linearity.py from {args.name or args.run}\n")
         handle.write("# worst of the samples in LSB, with the sample that gives it; segments\n")
         handle.write("# figures are the bench's own, through the polynomial path\n")
         for row in [header] + rows:
