@@ -110,7 +110,7 @@ The plan was reviewed before any circuit existed, by hand calculation against th
    * - M1
      - the model row: segment currents and the output path measured in a separate deck come from another mismatch draw than the transistor ramp they are compared with.
      - high
-     - The model bench takes the ramp and static holds of the model's codes (0, 1, 2, 4, 8 and every sixteenth code) from one transient of one deck, built from spice/felspar_ramp.sp with a 0 V source at IOUT, and steps the holds down from the ramp's last code so that none follows a full-scale step.
+     - The model bench takes the ramp and static holds of the model's codes (0, 1, 2, 4, 8 and every sixteenth code) from two transients of one netlist, built from spice/felspar_ramp.sp with a 0 V source at IOUT and run side by side, and refuses a pair whose OUT at code 0 differs by more than 1 uV before their stimuli part. The holds step down from code 255, so that none follows a full-scale step.
      - model bench, 3 samples at tt; the fault lsb_line_skips_register
    * - M2
      - the register's outputs reach latch drivers that close on the same rising edge that launches new data, through two clock buffers; the first constraints assumed the latch's hold.
