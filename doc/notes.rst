@@ -157,7 +157,7 @@ Crossing runs
      - 0.090
      - 0.191
 
-Every block kept working and met its rows where a figure came out. The sleep bench at ss_high_cold stopped with 'timestep too small' 18 ps into its transient, for both VDDD levels, and is listed in signoff/pending. The segment INL without mismatch at ff_low_hot is five times that of the other crossings, a systematic bow that leaves 0.44 LSB for mismatch there. It was not traced further.
+Every block kept working and met its rows where a figure came out. The sleep bench at ss_high_cold stopped with 'timestep too small' 18 ps into its transient, for both VDDD levels, and is listed in signoff/pending. After the wake-up change of commit e70f77d the same bench at ss_high_cold gave 0.015 uA with VDDD at 1.32 V (`signoff sim benches/crossings.toml sleep --corner ss_high_cold --samples 0`), and with VDDD at 1.08 V it had not finished when signoff's 30-minute limit ended it. That case was then run without a limit: the sleep deck that the CI run of commit ff04d69 wrote for ss_cold (ss, wcs passives, -20 C), with VDDA set to 1.32 V and VDDD left at 1.08 V, by plain ngspice with signoff's spiceinit of that run. It ended normally after 2380 s, with 9001 time points, 2227 of them rejected, and 25 Newton iterations a point, and gave 0.0155 uA on VDDA and OUT at 0.1 uV. The sleep bench now has a 60-minute limit, so that `make crossings` can finish it. The segment INL without mismatch at ff_low_hot is five times that of the other crossings, a systematic bow that leaves 0.44 LSB for mismatch there. It was not traced further.
 
 Linearity budget
 ----------------

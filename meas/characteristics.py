@@ -29,6 +29,16 @@ SOURCES = {
     "flow": "routed netlist, OpenSTA",
 }
 
+# rows whose bench simulates no corner: where the figure holds, and whether it
+# stands for the typical column too (signoff files them under tt)
+NO_CORNER = {
+    "logic_bench": ("no corner", True),
+    "logic_reset": ("no corner", True),
+    "setup_slack": ("slow Liberty corner", False),
+    "hold_slack": ("fast Liberty corner", False),
+    "route": ("no corner", True),
+}
+
 # short names of the rows; a row not listed is named by its about text
 PARAMETERS = {
     "inl": "INL from the segment currents",
@@ -315,6 +325,11 @@ def characteristics(run, config, root="."):
             if count > 1:
                 typical_text += f" (median of {count})"
             worst_text = f"{number(figure.value)}{unit} at {figure.where}"
+            if spec.name in NO_CORNER:
+                where, typical_too = NO_CORNER[spec.name]
+                worst_text = f"{number(figure.value)}{unit}, {where}"
+                if not typical_too:
+                    typical_text = "no tt run"
         rows.append((spec, [PARAMETERS.get(spec.name, spec.about), limit_text(spec), typical_text, worst_text,
                             state(spec, figure, items.get(spec.name)), sources[spec.bench]]))
     return rows

@@ -50,6 +50,13 @@ def test_table(run):
     assert rows["inl_split_supply"][1:3] == ["no tt run", "0.35 LSB at ff_hot vddd=1.08"]
 
 
+def test_rows_without_corner(run):
+    rows = table(run)
+    assert rows["setup_slack"][1:3] == ["no tt run", "23.7 ns, slow Liberty corner"]
+    assert rows["hold_slack"][2].endswith(", fast Liberty corner")
+    assert rows["route"][1:3] == ["0", "0, no corner"]
+
+
 def test_row_without_figure_is_not_measured(run):
     row = table(run)["logic_bench"]
     assert row[1:4] == ["not measured", "not measured", "not measured"]
