@@ -157,7 +157,7 @@ Crossing runs
      - 0.090
      - 0.191
 
-Every block kept working and met its rows where a figure came out. The sleep bench at ss_high_cold stopped with 'timestep too small' 18 ps into its transient, for both VDDD levels, and is listed in signoff/pending. After the wake-up change of commit e70f77d the same bench at ss_high_cold gave 0.015 uA with VDDD at 1.32 V (`signoff sim benches/crossings.toml sleep --corner ss_high_cold --samples 0`), and with VDDD at 1.08 V it had not finished when signoff's 30-minute limit ended it. That case was then run without a limit: the sleep deck that the CI run of commit ff04d69 wrote for ss_cold (ss, wcs passives, -20 C), with VDDA set to 1.32 V and VDDD left at 1.08 V, by plain ngspice with signoff's spiceinit of that run. It ended normally after 2380 s, with 9001 time points, 2227 of them rejected, and 25 Newton iterations a point, and gave 0.0155 uA on VDDA and OUT at 0.1 uV. The sleep bench now has a 60-minute limit, so that `make crossings` can finish it. The segment INL without mismatch at ff_low_hot is five times that of the other crossings, a systematic bow that leaves 0.44 LSB for mismatch there. It was not traced further.
+Every block kept working and met its rows where a figure came out. The sleep bench at ss_high_cold stopped with 'timestep too small' 18 ps into its transient, for both VDDD levels. After the wake-up change of commit e70f77d the same bench at ss_high_cold gave 0.015 uA with VDDD at 1.32 V (`signoff sim benches/crossings.toml sleep --corner ss_high_cold --samples 0`), and with VDDD at 1.08 V it had not finished when signoff's 30-minute limit ended it. That case was then run without a limit: the sleep deck that the CI run of commit ff04d69 wrote for ss_cold (ss, wcs passives, -20 C), with VDDA set to 1.32 V and VDDD left at 1.08 V, by plain ngspice with signoff's spiceinit of that run. It ended normally after 2380 s, with 9001 time points, 2227 of them rejected, and 25 Newton iterations a point, and gave 0.0155 uA on VDDA and OUT at 0.1 uV. The sleep bench now has a 60-minute limit, so that `make crossings` can finish it. The segment INL without mismatch at ff_low_hot is five times that of the other crossings, a systematic bow that leaves 0.44 LSB for mismatch there. It was not traced further.
 
 Linearity budget
 ----------------
@@ -368,3 +368,5 @@ Run times read from each run folder of that CI run (deck written to log closed),
 Over 2 us of the extracted ramp at tt, ngspice reported 2808 time points (70 per clock period), 4.3 Newton iterations a point and 131 of its 170 s in device evaluation; dropping the 5 ns step limit gave 4223 points and 206 s.
 
 The model bench now runs the ramp and the holds as two ngspice processes from one netlist at once. The holds run walks a staircase of 16-unit steps to code 255, holds it once unread, then holds the same codes as before. Its OUT at code 0, 1 ns before the first code edge, equals the ramp run's to the last printed digit in both samples of `signoff sim signoff/felspar_ramp.toml model --corner tt --samples 2 -j 2`, which shows one mismatch sample in both (0.082378778 and 0.067345812 V; the two samples differ), and the bench refuses a pair that differs by more than 1 uV. That run gave 0.067 and 0.054 LSB for the model row, with the ramp run taking 12.6 minutes and the holds run 7.5 to 8 minutes with four other ngspice runs on the machine.
+
+In the CI run of commit a4f7b90 (`.ci/run` on a clean clone, empty HOME, 8 cores, with the crossing sleep deck of Crossing runs running on one thread beside it for 40 minutes) the spec rows took 2251 s, since the model bench's six processes now overlap the four ramps, and the faults 1449 s, where the run of ff04d69 had spent 17 minutes on the fault's first two model samples and was still on the third 18 minutes later when it was stopped, after it had shown the build race above. The whole run took 3745 s and 278 CPU-minutes; ramp_core's own sign-off took about a minute of it. CI stays above its aims of 30 minutes and 150 CPU-minutes, and the row stands in signoff/pending.

@@ -33,26 +33,32 @@ ramp_core (the unit array, the switch pairs and the follower) is drawn by layout
 
 ## Results
 
-Figures from `.ci/run` (`make check`) on a clean clone of commit 445ff66. Every bench simulates ramp_core from its capacitance-only extraction and the other blocks from their schematics with estimated wire loads. The corners are tt; ss_hot and ss_cold at 1.08 V, 85 C and -20 C with wcs passives; ff_hot at 1.32 V and 85 C with bcs passives. Segment rows take the worst of 30 fixed-seed mismatch samples.
+Figures from `.ci/run` (`make check`) on a clean clone of commit a4f7b90, which ended SIGNOFF OPEN for felspar_ramp (every row met but the segment INL, which stands in signoff/pending) and SIGNOFF PASS for ramp_core. Every transistor bench simulates ramp_core from its capacitance-only extraction and ramp_bias, ramp_output and the drivers from their schematics with estimated wire loads. The corners are tt; ss_hot and ss_cold at 1.08 V, 85 C and -20 C with wcs passives; ff_hot at 1.32 V and 85 C with bcs passives. The segment rows take the worst of 30 fixed-seed mismatch samples, the model row the worst of 3.
 
-| row | limit | tt | ss_hot | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|---|
-| segment INL (output path included), LSB | at most 0.8 | 0.93 | 0.96 | 1.08 | 1.01 | pending |
-| segment DNL, LSB | at most 0.5 | 0.17 | 0.15 | 0.19 | 0.16 | met |
-| input impedance at 10 MHz, Ohm | at most 25 | 10.3 | 14.8 | 8.7 | 14.4 | met |
-| phase margin, every local loop, deg | at least 45 | 56.8 | 58.2 | 56.1 | 58.9 | met |
-| full-scale step to 0.5 LSB, ns | at most 40 | 29.8 | 37.5 | 33.9 | 25.7 | met |
-| wake-up to 1 LSB, ns | at most 300 | 247 | 204 | 527 | 382 | pending |
-| power-down current on VDDA, uA | at most 2 | 0.069 | 0.090 | 0.005 | 1.75 | met |
-| active power over a full ramp, mW | at most 0.9 | 0.859 | | | | met |
-| whole-ramp INL, LSB | at most 0.8 | 0.077 | | | | met |
-| whole-ramp DNL, LSB | at most 0.5 | 0.048 | 0.067 | 0.514 | 0.278 | pending |
+| row | limit | tt | ss_hot | ss_cold | ff_hot | source | status |
+|---|---|---|---|---|---|---|---|
+| segment INL (output path included), LSB | at most 0.8 | 0.93 | 1.00 | 1.11 | 1.03 | extracted core | pending |
+| segment DNL, LSB | at most 0.5 | 0.15 | 0.13 | 0.17 | 0.13 | extracted core | met |
+| input impedance at 10 MHz, Ohm | at most 25 | 10.0 | 14.4 | 8.3 | 14.1 | extracted core | met |
+| phase margin, every local loop, deg | at least 45 | 56.9 | 58.2 | 56.1 | 58.9 | extracted core | met |
+| full-scale step to 0.5 LSB, ns | at most 40 | 29.7 | 37.4 | 33.8 | 25.8 | extracted core | met |
+| wake-up to 1 LSB, ns | at most 300 | 201 | 197 | 168 | 253 | extracted core | met |
+| power-down current on VDDA, uA | at most 2 | 0.071 | 0.096 | 0.005 | 1.81 | extracted core | met |
+| active power over a full ramp, mW | at most 0.9 | 0.884 | | | | extracted core | met |
+| whole-ramp INL, LSB | at most 0.8 | 0.117 | | | | extracted core | met |
+| whole-ramp DNL, LSB | at most 0.5 | 0.048 | 0.106 | 0.137 | 0.017 | extracted core | met |
+| model INL against the transistor ramp, LSB | at most 0.2 | 0.067 | | | | model and extracted core | met |
+| logic testbench failures | 0 | 0 | | | | RTL and model in Icarus | met |
+| unknown outputs after reset | 0 | 0 | | | | RTL in Icarus | met |
+| setup slack, slow Liberty corner, 5 % derate, ns | at least 0 | 24.1 | | | | routed netlist | met |
+| hold slack, fast Liberty corner, 5 % derate, ns | at least 0 | 0.272 | | | | routed netlist | met |
+| router and antenna violations | 0 | 0 | | | | routed netlist | met |
 
-The project's own rows were met in the same run: the power-down current at ff_hot with VDDD at 1.08 V (1.75 uA), and the segment rows without mismatch with the supplies apart (INL 0.35 LSB at ff_hot with VDDD at 1.08 V, 0.12 LSB at ss_cold with VDDD at 1.32 V). signoff/ramp_core.toml signs off the drawn core in the same run with SIGNOFF PASS: DRC clean, LVS matched, 46,795 um2 drawn, its input impedance 14.8 Ohm worst, and its planted layout fault caught by LVS. The whole-circuit fault (the level-shift bypass left out of schematic and layout) is caught by the stability row.
+The logic, reset and flow rows simulate no corner; signoff files them under tt, and the flow times the routed logic at the kit's slow and fast Liberty corners itself. The project's own rows were met in the same run: the power-down current at ff_hot with VDDD at 1.08 V (1.81 uA), and the segment rows without mismatch with the supplies apart (INL 0.35 LSB and DNL 0.009 LSB at ff_hot with VDDD at 1.08 V; INL 0.12 LSB and DNL 0.003 LSB at ss_cold with VDDD at 1.32 V). signoff/ramp_core.toml signed off the drawn core in the same run with SIGNOFF PASS: DRC clean, LVS matched, 46,795 um2 drawn, its input impedance 14.4 Ohm worst, and its planted layout fault caught by LVS. The three whole-circuit faults were caught: the level-shift bypass left out (stability row), the binary MSB line outside the reset (reset row) and the 1-unit line taken round the register (model row).
 
-The segment rows use the nineteen cell currents into the held summing node and the output path's transfer at codes 0, 64, 128, 192 and 255, all from one DC sweep in one mismatch sample. The array alone reaches 0.25 to 0.31 LSB INL worst of 30, so the open INL row is the output path's. The whole ramp is the complete circuit with its logic running in Icarus through ngspice's d_cosim, 13.5 us at 20 MS/s from 400 ns after power-down is released, so at ss_cold its first codes still carry the wake-up tail, which is what the whole-ramp DNL there shows. Power counts VDDA and VDDD over the ramp; the logic's own register and decoder draw nothing in the cosimulation, so only its output buffers, the clock tree and the drivers are in the VDDD figure.
+The segment rows use the nineteen cell currents into the held summing node and the output path's transfer at codes 0, 64, 128, 192 and 255, all from one DC sweep in one mismatch sample. The array alone reached 0.25 to 0.31 LSB INL worst of 30 in the CI run of commit 445ff66 (doc/notes.rst, Linearity budget), and neither the array nor its VBP and VBPC references have changed since, so the open INL row is the output path's. The whole ramp is the complete circuit with its logic running in Icarus through ngspice's d_cosim, 13.5 us at 20 MS/s from 400 ns after power-down is released. Power counts VDDA and VDDD over the ramp; the logic's own register and decoder draw nothing in the cosimulation, so only its output buffers, the clock tree and the drivers are in the VDDD figure. The datasheet gives the same run's figures with their typical values, and the linearity of all 120 samples through the real-number model.
 
-That run took 1584 s of wall time and 151.7 CPU-minutes on 8 cores, and the runs of commits 28e858c and 78db1a1, with the same decks and the same figures, 1576 s and 146.8 CPU-minutes, and 1874 s and 171.2 CPU-minutes. One extracted ramp takes about 13 CPU-minutes, a wake-up run about 6 and a segment sample about 14 s. The rows not met, the CPU time, which misses its 150-minute aim in two of three runs, the model, the logic's benches and flow, and a crossing run that did not complete are listed in signoff/pending, and their attempts in doc/notes.rst.
+That run took 3745 s of wall time and 278 CPU-minutes on 8 cores (`time .ci/run` with an empty HOME), with a one-thread ngspice run of another deck on the machine for 40 of its minutes: 2251 s for the spec rows, 1449 s for the faults, and about a minute for ramp_core. One extracted ramp took 17 to 26 minutes of one thread there, a model sample 15 to 16 minutes for its ramp beside 10 to 11 for its holds, a wake-up run 5 to 8 minutes and a segment sample about 22 s. CI misses its aims of 30 minutes and 150 CPU-minutes; that, and the open INL row, are listed in signoff/pending, and the attempts in doc/notes.rst.
 
 ## Sign-off
 
@@ -72,7 +78,7 @@ On a fresh machine with the kit (PDK_ROOT), ngspice, Icarus, KLayout's Python mo
     make interface  # the latch drivers' clock load, insertion delay, set-up and hold at five corners
     make model-linearity  # segment INL and DNL through the real-number model, 30 samples at each corner
     make noise      # the output noise estimate from .noise at codes 0, 128 and 255
-    make datasheet RUN=build/signoff/felspar_ramp COMMIT=...  # the datasheet's tables and plots from a run
+    make datasheet RUN=build/signoff/felspar_ramp COMMIT=... RUN_COMMAND=...  # the datasheet's tables, model linearity and plots from a run
 
 `make ramp` prints a line each time the code's four MSBs change, taken from the run log while ngspice runs.
 
