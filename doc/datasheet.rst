@@ -176,7 +176,7 @@ The real-number model (model/felspar_ramp_model.sv) builds the whole ramp from t
 Output noise
 ~~~~~~~~~~~~
 
-ngspice has no periodic noise analysis and its devices are silent in a transient, so the output noise is an estimate from .noise at static codes. benches/noise.sp holds the switch gates at codes 0, 128 and 255 through kit cells, as the buffer bench does, and integrates the noise at OUT from 1 kHz to 10 MHz. The output pole (2.5 kOhm with 1 pF, about 64 MHz) lies above that band. The figures below are from ``make noise`` on commit 9f3d86c, at tt, with the extracted core and the schematic bias and output stage.
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the output noise is an estimate from .noise at static codes. benches/noise.sp holds the switch gates at codes 0, 128 and 255 through kit cells, as the buffer bench does, and integrates the noise at OUT from 1 kHz to 10 MHz. The output pole (2.5 kOhm with 1 pF, about 64 MHz) lies above that band. The figures below are from ``make noise`` on commit c667113, at tt, with the extracted core and the schematic bias and output stage.
 
 .. list-table::
    :header-rows: 1
@@ -186,16 +186,16 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
      - output noise, 1 kHz to 10 MHz (uV rms)
      - in LSB of 1.96 mV
    * - 0
-     - 396
+     - 395
      - 0.20
    * - 128
-     - 472
+     - 473
      - 0.24
    * - 255
-     - 567
+     - 569
      - 0.29
 
-At code 255 the noise density at OUT is 434 nV/rtHz at 100 kHz and 199 nV/rtHz at 1 MHz. The deck also checks that the kit's rppd resistors make noise in .noise, because the load is one. A lone rppd of the load's size at 200 uA gave 1.001 times the density of a plain resistor of the same value at 10 MHz. The estimate leaves out what the switching adds, such as charge injection, clock feedthrough and the drivers' supply noise.
+At code 255 the noise density at OUT is 432 nV/rtHz at 100 kHz and 200 nV/rtHz at 1 MHz. The deck also checks that the kit's rppd resistors make noise in .noise, because the load is one. A lone rppd of the load's size at 200 uA gave 1.001 times the density of a plain resistor of the same value at 10 MHz. The estimate leaves out what the switching adds, such as charge injection, clock feedthrough and the drivers' supply noise.
 
 Power-down and wake-up
 ----------------------
