@@ -370,3 +370,5 @@ Over 2 us of the extracted ramp at tt, ngspice reported 2808 time points (70 per
 The model bench now runs the ramp and the holds as two ngspice processes from one netlist at once. The holds run walks a staircase of 16-unit steps to code 255, holds it once unread, then holds the same codes as before. Its OUT at code 0, 1 ns before the first code edge, equals the ramp run's to the last printed digit in both samples of `signoff sim signoff/felspar_ramp.toml model --corner tt --samples 2 -j 2`, which shows one mismatch sample in both (0.082378778 and 0.067345812 V; the two samples differ), and the bench refuses a pair that differs by more than 1 uV. That run gave 0.067 and 0.054 LSB for the model row, with the ramp run taking 12.6 minutes and the holds run 7.5 to 8 minutes with four other ngspice runs on the machine.
 
 In the CI run of commit a4f7b90 (`.ci/run` on a clean clone, empty HOME, 8 cores, with the crossing sleep deck of Crossing runs running on one thread beside it for 40 minutes) the spec rows took 2251 s, since the model bench's six processes now overlap the four ramps, and the faults 1449 s, where the run of ff04d69 had spent 17 minutes on the fault's first two model samples and was still on the third 18 minutes later when it was stopped, after it had shown the build race above. The whole run took 3745 s and 278 CPU-minutes; ramp_core's own sign-off took about a minute of it. CI stays above its aims of 30 minutes and 150 CPU-minutes, and the row stands in signoff/pending.
+
+The CI run of commit 763fb64, with nothing else on the machine, took 3024 s and 264 CPU-minutes: 1998 s for the spec rows, ending with the ramp at ss_cold (1395 s), and 997 s for the faults. Every figure equalled that of the run of a4f7b90. The power-down run at ss_cold took 840 s for its 400 ns; a rerun of its deck with ngspice's statistics showed 3145 time points, 744 of them rejected, and 22 Newton iterations a point, against 4.3 in the ramp. Its cause was not traced.

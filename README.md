@@ -33,7 +33,7 @@ ramp_core (the unit array, the switch pairs and the follower) is drawn by layout
 
 ## Results
 
-Figures from `.ci/run` (`make check`) on a clean clone of commit a4f7b90, which ended SIGNOFF OPEN for felspar_ramp (every row met but the segment INL, which stands in signoff/pending) and SIGNOFF PASS for ramp_core. Every transistor bench simulates ramp_core from its capacitance-only extraction and ramp_bias, ramp_output and the drivers from their schematics with estimated wire loads. The corners are tt; ss_hot and ss_cold at 1.08 V, 85 C and -20 C with wcs passives; ff_hot at 1.32 V and 85 C with bcs passives. The segment rows take the worst of 30 fixed-seed mismatch samples, the model row the worst of 3.
+Figures from `.ci/run` (`make check`) on a clean clone of commit 763fb64, which ended SIGNOFF OPEN for felspar_ramp (every row met but the segment INL, which stands in signoff/pending) and SIGNOFF PASS for ramp_core. Every transistor bench simulates ramp_core from its capacitance-only extraction and ramp_bias, ramp_output and the drivers from their schematics with estimated wire loads. The corners are tt; ss_hot and ss_cold at 1.08 V, 85 C and -20 C with wcs passives; ff_hot at 1.32 V and 85 C with bcs passives. The segment rows take the worst of 30 fixed-seed mismatch samples, the model row the worst of 3.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|---|
@@ -58,7 +58,7 @@ The logic, reset and flow rows simulate no corner; signoff files them under tt, 
 
 The segment rows use the nineteen cell currents into the held summing node and the output path's transfer at codes 0, 64, 128, 192 and 255, all from one DC sweep in one mismatch sample. The array alone reached 0.25 to 0.31 LSB INL worst of 30 in the CI run of commit 445ff66 (doc/notes.rst, Linearity budget), and neither the array nor its VBP and VBPC references have changed since, so the open INL row is the output path's. The whole ramp is the complete circuit with its logic running in Icarus through ngspice's d_cosim, 13.5 us at 20 MS/s from 400 ns after power-down is released. Power counts VDDA and VDDD over the ramp; the logic's own register and decoder draw nothing in the cosimulation, so only its output buffers, the clock tree and the drivers are in the VDDD figure. The datasheet gives the same run's figures with their typical values, and the linearity of all 120 samples through the real-number model.
 
-That run took 3745 s of wall time and 278 CPU-minutes on 8 cores (`time .ci/run` with an empty HOME), with a one-thread ngspice run of another deck on the machine for 40 of its minutes: 2251 s for the spec rows, 1449 s for the faults, and about a minute for ramp_core. One extracted ramp took 17 to 26 minutes of one thread there, a model sample 15 to 16 minutes for its ramp beside 10 to 11 for its holds, a wake-up run 5 to 8 minutes and a segment sample about 22 s. CI misses its aims of 30 minutes and 150 CPU-minutes; that, and the open INL row, are listed in signoff/pending, and the attempts in doc/notes.rst.
+That run took 3024 s of wall time and 264 CPU-minutes on 8 cores (`time .ci/run` with an empty HOME, nothing else running): 1998 s for the spec rows, 997 s for the faults, and about half a minute for ramp_core. One extracted ramp took 16 to 23 minutes of one thread, a model sample 14 to 15 minutes for its ramp beside 10 to 11 for its holds, a wake-up run 5 to 8 minutes, the power-down run at ss_cold 14 minutes and a segment sample about 17 s. The run of commit a4f7b90 gave every figure the same, to the last printed digit. CI misses its aims of 30 minutes and 150 CPU-minutes; that, and the open INL row, are listed in signoff/pending, and the attempts in doc/notes.rst.
 
 ## Sign-off
 
