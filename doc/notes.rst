@@ -371,4 +371,4 @@ The model bench now runs the ramp and the holds as two ngspice processes from on
 
 In the CI run of commit a4f7b90 (`.ci/run` on a clean clone, empty HOME, 8 cores, with the crossing sleep deck of Crossing runs running on one thread beside it for 40 minutes) the spec rows took 2251 s, since the model bench's six processes now overlap the four ramps, and the faults 1449 s, where the run of ff04d69 had spent 17 minutes on the fault's first two model samples and was still on the third 18 minutes later when it was stopped, after it had shown the build race above. The whole run took 3745 s and 278 CPU-minutes; ramp_core's own sign-off took about a minute of it. CI stays above its aims of 30 minutes and 150 CPU-minutes, and the row stands in signoff/pending.
 
-The CI run of commit 763fb64, with nothing else on the machine, took 3024 s and 264 CPU-minutes: 1998 s for the spec rows, ending with the ramp at ss_cold (1395 s), and 997 s for the faults. Every figure equalled that of the run of a4f7b90. The power-down run at ss_cold took 840 s for its 400 ns; a rerun of its deck with ngspice's statistics showed 3145 time points, 744 of them rejected, and 22 Newton iterations a point, against 4.3 in the ramp. Its cause was not traced.
+The CI run of commit 763fb64, with nothing else on the machine, took 3024 s and 264 CPU-minutes: 1998 s for the spec rows, ending with the ramp at ss_cold (1395 s), and 997 s for the faults. Every figure equalled that of the run of a4f7b90. The power-down run at ss_cold took 840 s for its 400 ns; a rerun of the same deck from the CI run of ff04d69, with ngspice's statistics, showed 3145 time points, 744 of them rejected, and 22 Newton iterations a point, against 4.3 in the ramp. Its cause was not traced.
