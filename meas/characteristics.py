@@ -324,12 +324,13 @@ def characteristics(run, config, root="."):
             typical_text = "no tt run" if value is None else number(value) + unit
             if count > 1:
                 typical_text += f" (median of {count})"
-            worst_text = f"{number(figure.value)}{unit} at {figure.where}"
             if spec.name in NO_CORNER:
                 where, typical_too = NO_CORNER[spec.name]
                 worst_text = f"{number(figure.value)}{unit}, {where}"
                 if not typical_too:
                     typical_text = "no tt run"
+            else:
+                worst_text = f"{number(figure.value)}{unit} at {figure.where}"
         rows.append((spec, [PARAMETERS.get(spec.name, spec.about), limit_text(spec), typical_text, worst_text,
                             state(spec, figure, items.get(spec.name)), sources[spec.bench]]))
     return rows
