@@ -57,11 +57,12 @@ xvbnf_ref vbnf_r vbnf_r VSS VSS sg13_lv_nmos w=10u l=0.5u
 xvbnf_off VBNF pd_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xvbnf_cap VSS VBNF VSS VSS sg13_lv_nmos w=10u l=10u
 
-* second cascode of m5, about 25 mV under the summing node level, on its own
-* line so the m5 signal does not reach the m1 gate
+* second cascode of m5, its source held near 0.34 v by a resistor rather than
+* a diode, since iout falls at ss_cold and node_5 needs its margin at ff_hot;
+* on its own line so the m5 signal does not reach the m1 gate
 xvbnk_src VBNK VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u
-xvbnk_dio VBNK VBNK vbnk_s VSS sg13_lv_nmos w=6u l=0.3u
-xvbnk_ref vbnk_s vbnk_s VSS VSS sg13_lv_nmos w=7u l=0.5u
+xvbnk_dio VBNK VBNK vbnk_s VSS sg13_lv_nmos w=10u l=0.3u
+xvbnk_res vbnk_s VSS VSS rppd w=1u l=107u
 xvbnk_off VBNK pd_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xvbnk_cap VSS VBNK VSS VSS sg13_lv_nmos w=10u l=5u
 

@@ -30,15 +30,15 @@ xsink GX VBNS VSS VSS sg13_lv_nmos w=2u l=1u m=2
 * dominant pole, about 57 degrees at tt
 xcomp X VSS cap_cmim w=16u l=16u
 
-* m3 sinks ib plus the array current, m5 copies half of it
+* m3 sinks ib plus the array current, m5 copies a quarter of it
 * 160 um of m3, since at 80 um both sat at the edge of triode at full scale and
 * their mismatch bowed the output by 0.2 lsb sigma at code 128
 xm3 node_3 G3 VSS VSS sg13_lv_nmos w=20u l=0.5u m=8
 xm3c SUM VBNC node_3 VSS sg13_lv_nmos w=20u l=0.3u m=8
-xm5 node_5 G3 VSS VSS sg13_lv_nmos w=20u l=0.5u m=4
-xm5c node_5c VBNC node_5 VSS sg13_lv_nmos w=20u l=0.3u m=4
+xm5 node_5 G3 VSS VSS sg13_lv_nmos w=20u l=0.5u m=2
+xm5c node_5c VBNC node_5 VSS sg13_lv_nmos w=20u l=0.3u m=2
 * a second cascode near the summing node level, so node_5 sees what node_3 sees
-xm5cc IOUT VBNK node_5c VSS sg13_lv_nmos w=120u l=0.3u
+xm5cc IOUT VBNK node_5c VSS sg13_lv_nmos w=60u l=0.3u
 .ends
 
 .subckt ramp_core VDDA VSS SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SW10 SW11 SW12 SW13 SW14 SW15 SW16 SW17 SW18 DW0 DW1 DW2 DW3 DW4 DW5 DW6 DW7 DW8 DW9 DW10 DW11 DW12 DW13 DW14 DW15 DW16 DW17 DW18 VBP VBPC VBPF VBN VBNF VBNC VBNK VBNS SUM IOUT GX G3

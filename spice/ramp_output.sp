@@ -1,42 +1,46 @@
 .subckt ramp_output VDDA VSS IOUT OUT VBPF VBNS VBNSC PDB_A BOOST BOOST_GATE PEDESTAL_AMP PEDESTAL_GATE
 
 * mirror input, low-voltage cascode with its gate line on iout
-* 0.3 um, since a threshold offset bends the ramp in proportion to gm over
-* length; longer devices would slow the pole at code 0 or lower iout at ss_cold
+* runs from 10 to 35 ua only, so a threshold offset between the sides, which
+* bends the ramp through gm, sees a narrow range of gm; 0.5 um keeps that error
+* small while the pole at code 0 stays near 5 ns
 * one instance a finger, so each finger draws its own length as it will be drawn
-xmirror_in1 drain_in IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.3u
-xmirror_in2 drain_in IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.3u
-xmirror_in3 drain_in IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.3u
-xmirror_in4 drain_in IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.3u
-xmirror_in5 drain_in IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.3u
-xmirror_in6 drain_in IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.3u
-xcascode_in IOUT cascode_gate drain_in VDDA sg13_lv_pmos w=5u l=0.2u m=8
+xmirror_in1 drain_in IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_in2 drain_in IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_in3 drain_in IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xcascode_in IOUT cascode_gate drain_in VDDA sg13_lv_pmos w=5u l=0.2u m=4
 
-* mirror output, ratio 4, regulated cascode into the load
-xmirror_out1 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.3u
-xmirror_out2 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.3u
-xmirror_out3 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.3u
-xmirror_out4 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.3u
-xmirror_out5 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.3u
-xmirror_out6 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.3u
-xmirror_out7 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.3u
-xmirror_out8 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.3u
-xmirror_out9 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.3u
-xmirror_out10 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.3u
-xmirror_out11 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.3u
-xmirror_out12 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.3u
-xmirror_out13 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.3u
-xmirror_out14 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.3u
-xmirror_out15 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.3u
-xmirror_out16 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.3u
-xmirror_out17 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.3u
-xmirror_out18 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.3u
-xmirror_out19 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.3u
-xmirror_out20 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.3u
-xmirror_out21 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.3u
-xmirror_out22 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.3u
-xmirror_out23 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.3u
-xmirror_out24 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.3u
+* mirror output, ratio 8, regulated cascode into the load
+xmirror_out1 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out2 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out3 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out4 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out5 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out6 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out7 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out8 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out9 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out10 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out11 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out12 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out13 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out14 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out15 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out16 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out17 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out18 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out19 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out20 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out21 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out22 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out23 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out24 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+
+* output sink, takes the mirror's code-0 current back out ahead of the load,
+* where it has the headroom that out lacks at 0.1 v
+xsink_out sink_low VBNS VSS VSS sg13_lv_nmos w=2u l=1u m=8
+xsink_out_cascode drain_out VBNSC sink_low VSS sg13_lv_nmos w=2u l=1u m=8
+
 * bulk on vdda, a well on drain_out would cost the booster 15 degrees at code 0
 xcascode_out OUT BOOST_GATE drain_out VDDA sg13_lv_pmos w=5u l=0.13u m=16
 
@@ -45,18 +49,18 @@ xcascode_out OUT BOOST_GATE drain_out VDDA sg13_lv_pmos w=5u l=0.13u m=16
 xload OUT VSS VSS rppd w=2u l=19.08u
 
 * pedestal source
-* 10.75 vbpf units match the buffer's ten (m times twenty), so a disturbance on
-* vbpf moves ib and i_c together; the units run at a held vsd near 0.19 v and
-* give about 7 % less than the bias diode, hence the part unit
-xpedestal pedestal VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u m=10
-xpedestal_part pedestal VBPF VDDA VDDA sg13_lv_pmos w=12u l=1u
+* 5.5 vbpf units against the follower's ten times a quarter, so a disturbance
+* on vbpf moves ib and i_c together; the units run at a held vsd near 0.19 v
+* and give a few percent less than the bias diode, hence the part unit
+xpedestal pedestal VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u m=5
+xpedestal_part pedestal VBPF VDDA VDDA sg13_lv_pmos w=8u l=1u
 * the 10 ua left in the mirror at code 0 come from three vbns units
 xfloor floor_low VBNS VSS VSS sg13_lv_nmos w=2u l=1u m=3
 * one unit wide, so its larger vgs leaves it in saturation at ss_cold full
 * scale; a wide cascode also let the iout step kick vbns, and through the
 * replica sink vbp, into a slow tail of the array current
 xfloor_cascode IOUT VBNSC floor_low VSS sg13_lv_nmos w=2u l=1u
-xpedestal_cascode IOUT PEDESTAL_GATE pedestal VDDA sg13_lv_pmos w=5u l=0.2u m=8
+xpedestal_cascode IOUT PEDESTAL_GATE pedestal VDDA sg13_lv_pmos w=5u l=0.2u m=4
 
 * pedestal cascode regulation, holds the unit drains at bias_pc plus one vsg
 * iout runs within 0.3 v of vdda at ff_hot code 0, where a plain cascode would
