@@ -25,7 +25,7 @@ xshift X GX VSS rppd w=1u l=145u
 * shift at nearly full gain; at 1.35 pf the slow part left the extracted step at
 * ss_cold 52 ns long
 xbypass X GX cap_cmim w=45u l=45u
-xsink GX VBNS VSS VSS sg13_lv_nmos w=2u l=1u m=2
+xsink GX VBNS VSS VSS sg13_lv_nmos w=2.5u l=1u m=2
 
 * dominant pole, about 57 degrees at tt
 xcomp X VSS cap_cmim w=16u l=16u
@@ -65,7 +65,7 @@ xb8 VDDA VBP VBPC SUM DUMP SW18 DW18 ramp_cell units=8
 * dump held near the summing node level, so node_c stays put when a cell is
 * steered. With the dump at VSS a full-scale step moved every node_c by 20 mV
 * and kicked VBPC and VBP into a 35 ns tail.
-xdump_load DUMP DUMP VSS VSS sg13_lv_nmos w=40u l=2u
+xdump_load DUMP DUMP VSS VSS sg13_lv_nmos w=16u l=2u
 
 xbuffer VDDA VSS SUM IOUT VBPF VBN VBNF VBNC VBNK VBNS GX G3 ramp_fvf
 .ends

@@ -49,11 +49,11 @@ xcascode_out OUT BOOST_GATE drain_out VDDA sg13_lv_pmos w=5u l=0.13u m=16
 xload OUT VSS VSS rppd w=2u l=19.08u
 
 * pedestal source
-* 5.5 vbpf units against the follower's ten times a quarter, so a disturbance
+* 5.3 vbpf units against the follower's ten times a quarter, so a disturbance
 * on vbpf moves ib and i_c together; the units run at a held vsd near 0.19 v
 * and give a few percent less than the bias diode, hence the part unit
 xpedestal pedestal VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u m=5
-xpedestal_part pedestal VBPF VDDA VDDA sg13_lv_pmos w=8u l=1u
+xpedestal_part pedestal VBPF VDDA VDDA sg13_lv_pmos w=5u l=1u
 * the 10 ua left in the mirror at code 0 come from three vbns units
 xfloor floor_low VBNS VSS VSS sg13_lv_nmos w=2u l=1u m=3
 * one unit wide, so its larger vgs leaves it in saturation at ss_cold full
