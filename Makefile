@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RAMP_OUT := build/signoff/felspar_ramp.sim.ramp
 RAMP_RUN := $(RAMP_OUT)/spec/ramp/tt
 
-.PHONY: all rtl model logic-bench reset-bench reset-gate logic-gate model-linearity layout layout-plot python test ramp crossings interface flow routed routed-sim noise datasheet signoff check clean
+.PHONY: all rtl model logic-bench reset-bench reset-gate logic-gate model-linearity layout layout-plot python test ramp crossings interface flow routed routed-sim noise output-stage datasheet signoff check clean
 
 all: rtl model layout
 
@@ -167,6 +167,23 @@ noise: layout
 	mkdir -p $(dir $(NOISE_OUT))
 	signoff sim benches/noise.toml noise --corner tt --out $(NOISE_OUT) > $(NOISE_OUT).txt 2>&1; \
 	    status=$$?; cat $(NOISE_OUT).txt; exit $$status
+
+# the output stage alone under mismatch (30 seeds a corner) and the headroom of
+# the follower and output stage devices, on the schematics, outside CI
+OUTPUT_STAGE := build/output_stage
+OUTPUT_CORNERS := tt,ss_hot,ss_cold,ff_hot
+output-stage:
+	@rm -rf $(OUTPUT_STAGE) && mkdir -p $(OUTPUT_STAGE)
+	signoff sim benches/output_stage.toml output_mismatch --samples 30 --schematic -j 3 \
+	    --out $(OUTPUT_STAGE)/mismatch > $(OUTPUT_STAGE)/mismatch.log 2>&1; \
+	    status=$$?; cat $(OUTPUT_STAGE)/mismatch.log; exit $$status
+	signoff sim benches/output_stage.toml output_headroom --corner $(OUTPUT_CORNERS) --samples 0 --schematic -j 3 \
+	    --out $(OUTPUT_STAGE)/headroom > $(OUTPUT_STAGE)/headroom.log 2>&1; \
+	    status=$$?; cat $(OUTPUT_STAGE)/headroom.log; exit $$status
+	$(PYTHON) -m meas.output_stage mismatch $(OUTPUT_STAGE)/mismatch --corners $(OUTPUT_CORNERS) \
+	    --table $(OUTPUT_STAGE)/mismatch_table.txt
+	$(PYTHON) -m meas.output_stage headroom $(OUTPUT_STAGE)/headroom --corners $(OUTPUT_CORNERS) \
+	    --table $(OUTPUT_STAGE)/headroom_table.txt
 
 # the datasheet's generated includes and plots from the sign-off run folders; a run
 # folder does not record its commit, so COMMIT names it, by default the HEAD of the

@@ -38,10 +38,16 @@ save v(OUT) v(CLK) i(vdda) i(vddd)
 shell cp $ROOT/build/rtl/ramp_logic.vvp .
 tran 1n 13.5u 0 5n
 
+* the decoder and register draw nothing in icarus, so meas.logic_power adds
+* their power from opensta to power_blocks_mw and prints power_mw
 meas tran analog avg i(vdda) from=500n to=13300n
 meas tran digital avg i(vddd) from=500n to=13300n
-let power = -(analog*vdda + digital*vddd)*1e3
-echo "power_mw = $&power"
+let power_vdda = -analog*vdda*1e3
+let power_vddd = -digital*vddd*1e3
+let power_blocks = power_vdda + power_vddd
+echo "power_vdda_mw = $&power_vdda"
+echo "power_vddd_mw = $&power_vddd"
+echo "power_blocks_mw = $&power_blocks"
 wrdata ramp.txt v(OUT) v(CLK)
 .endc
 .end
