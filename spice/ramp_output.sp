@@ -38,7 +38,14 @@ xmirror_out24 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
 
 * output sink, takes the mirror's code-0 current back out ahead of the load,
 * where it has the headroom that out lacks at 0.1 v
-xsink_out sink_low VBNS VSS VSS sg13_lv_nmos w=2u l=1u m=8
+xsink_out1 sink_low VBNS VSS VSS sg13_lv_nmos w=2u l=1u
+xsink_out2 sink_low VBNS VSS VSS sg13_lv_nmos w=2u l=1u
+xsink_out3 sink_low VBNS VSS VSS sg13_lv_nmos w=2u l=1u
+xsink_out4 sink_low VBNS VSS VSS sg13_lv_nmos w=2u l=1u
+xsink_out5 sink_low VBNS VSS VSS sg13_lv_nmos w=2u l=1u
+xsink_out6 sink_low VBNS VSS VSS sg13_lv_nmos w=2u l=1u
+xsink_out7 sink_low VBNS VSS VSS sg13_lv_nmos w=2u l=1u
+xsink_out8 sink_low VBNS VSS VSS sg13_lv_nmos w=2u l=1u
 xsink_out_cascode drain_out VBNSC sink_low VSS sg13_lv_nmos w=2u l=1u m=8
 
 * bulk on vdda, a well on drain_out would cost the booster 15 degrees at code 0
@@ -49,17 +56,15 @@ xcascode_out OUT BOOST_GATE drain_out VDDA sg13_lv_pmos w=5u l=0.13u m=16
 xload OUT VSS VSS rppd w=2u l=19.08u
 
 * pedestal source
-* 5.3 vbpf units against the follower's ten times a quarter, so a disturbance
-* on vbpf moves ib and i_c together; the units run at a held vsd near 0.19 v
-* and give a few percent less than the bias diode, hence the part unit
-xpedestal pedestal VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u m=5
-xpedestal_part pedestal VBPF VDDA VDDA sg13_lv_pmos w=5u l=1u
-* the 10 ua left in the mirror at code 0 come from three vbns units
-xfloor floor_low VBNS VSS VSS sg13_lv_nmos w=2u l=1u m=3
-* one unit wide, so its larger vgs leaves it in saturation at ss_cold full
-* scale; a wide cascode also let the iout step kick vbns, and through the
-* replica sink vbp, into a slow tail of the array current
-xfloor_cascode IOUT VBNSC floor_low VSS sg13_lv_nmos w=2u l=1u
+* vbpf units, like ib, so a disturbance on vbpf moves ib and i_c the same way;
+* 3.8 units leave about 10 ua in the mirror at code 0, where the m5 copy of ib
+* with its shift sink takes 4.6 units, and no separate floor source adds its own
+* mismatch to that residue
+* one instance a unit, so each unit draws its own mismatch as it will be drawn
+xpedestal1 pedestal VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u
+xpedestal2 pedestal VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u
+xpedestal3 pedestal VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u
+xpedestal_part pedestal VBPF VDDA VDDA sg13_lv_pmos w=13u l=1u
 xpedestal_cascode IOUT PEDESTAL_GATE pedestal VDDA sg13_lv_pmos w=5u l=0.2u m=4
 
 * pedestal cascode regulation, holds the unit drains at bias_pc plus one vsg
