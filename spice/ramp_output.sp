@@ -45,8 +45,7 @@ xsink_out4 sink_low VBNS VSS VSS sg13_lv_nmos w=2u l=1u
 xsink_out5 sink_low VBNS VSS VSS sg13_lv_nmos w=2u l=1u
 xsink_out6 sink_low VBNS VSS VSS sg13_lv_nmos w=2u l=1u
 xsink_out7 sink_low VBNS VSS VSS sg13_lv_nmos w=2u l=1u
-xsink_out8 sink_low VBNS VSS VSS sg13_lv_nmos w=2u l=1u
-xsink_out_cascode drain_out VBNSC sink_low VSS sg13_lv_nmos w=2u l=1u m=8
+xsink_out_cascode drain_out VBNSC sink_low VSS sg13_lv_nmos w=2u l=1u m=7
 
 * bulk on vdda, a well on drain_out would cost the booster 15 degrees at code 0
 xcascode_out OUT BOOST_GATE drain_out VDDA sg13_lv_pmos w=5u l=0.13u m=16
