@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RAMP_OUT := build/signoff/felspar_ramp.sim.ramp
 RAMP_RUN := $(RAMP_OUT)/spec/ramp/tt
 
-.PHONY: all rtl model logic-bench reset-bench reset-gate logic-gate model-linearity layout layout-plot python test ramp crossings interface flow routed routed-sim noise output-stage datasheet signoff check clean
+.PHONY: all rtl model logic-bench reset-bench reset-gate logic-gate model-linearity layout layout-plot python test ramp crossings interface flow routed routed-sim noise output-stage linearity-budget datasheet signoff check clean
 
 all: rtl model layout
 
@@ -185,6 +185,14 @@ output-stage:
 	$(PYTHON) -m meas.output_stage headroom $(OUTPUT_STAGE)/headroom --corners $(OUTPUT_CORNERS) \
 	    --table $(OUTPUT_STAGE)/headroom_table.txt
 
+# the segment INL of a segments run split into the array, the M5 copy and the
+# output stage, per corner over its mismatch samples; BUDGET_RST also writes it
+# as an RST list-table, BUDGET_CORNERS names the corners that must be there
+BUDGET_RST ?=
+BUDGET_CORNERS ?=
+linearity-budget: python
+	$(PYTHON) -m meas.budget $(RUN) $(if $(BUDGET_CORNERS),--corners $(BUDGET_CORNERS)) $(if $(BUDGET_RST),--rst $(BUDGET_RST))
+
 # the datasheet's generated includes and plots from the sign-off run folders; a run
 # folder does not record its commit, so COMMIT names it, by default the HEAD of the
 # clone that holds RUN, which is right only while that clone has not moved since the run
@@ -196,7 +204,8 @@ datasheet: python build/model/ramp_tb.vvp
 	$(PYTHON) -m model.linearity $(RUN) --vvp build/model/ramp_tb.vvp --table doc/model_linearity.txt \
 	    --name "the segments runs of the $(RUN_COMMAND) run$(if $(COMMIT), of commit $(COMMIT))"
 	$(PYTHON) -m meas.characteristics $(RUN) $(if $(COMMIT),--commit $(COMMIT)) --core $(CORE_RUN) --run-command "$(RUN_COMMAND)" \
-	    --table doc/characteristics.rst --logic doc/logic.rst --layout doc/layout.rst --name doc/run_name.rst
+	    --table doc/characteristics.rst --logic doc/logic.rst --power doc/power.rst --layout doc/layout.rst \
+	    --name doc/run_name.rst
 	$(PYTHON) -m meas.figures $(RUN) $(if $(COMMIT),--commit $(COMMIT)) --ramp doc/ramp.png --step doc/step.png --wake doc/wake.png
 
 # every configuration, each to its own verdict line

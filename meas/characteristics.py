@@ -14,6 +14,7 @@ from collections import namedtuple
 from pathlib import Path
 
 from meas import MeasurementError
+from meas.solution import FIGURE
 
 Spec = namedtuple("Spec", "name bench about unit low high stretch own")
 Figure = namedtuple("Figure", "value where")
@@ -75,6 +76,22 @@ BLOCKS = {
 }
 
 FLOW_REPORT = "**/logs/ihp-sg13g2/ramp_logic/base/6_report.json"
+
+# the ramp bench's power figures in mW: the deck prints the supplies into its
+# log, meas.logic_power the logic and the total into the post log
+POWER_LOGS = {
+    "power_vdda_mw": "run.log",
+    "power_vddd_mw": "run.log",
+    "power_blocks_mw": "run.log",
+    "power_logic_mw": "post.log",
+    "power_mw": "post.log",
+}
+POWER_ROWS = [
+    ("VDDA", "bias, array, buffer and output stage", "ngspice transient", "power_vdda_mw"),
+    ("VDDD", "latch drivers, clock tree and the logic's line buffers", "ngspice transient", "power_vddd_mw"),
+    ("VDDD", "decoder and register", "OpenSTA, routed netlist with the ramp's activity", "power_logic_mw"),
+    ("both", "total", "", "power_mw"),
+]
 
 
 def load_toml(path):
@@ -419,6 +436,66 @@ def core_rst(run, core, commit, command):
     return "\n".join(text)
 
 
+def log_figures(path, names):
+    """The named figures of a log, each of which must be printed exactly once."""
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            match = FIGURE.match(line.strip())
+            if match and match.group(1) in names:
+                if match.group(1) in found:
+                    raise MeasurementError(f"{path}: {match.group(1)} printed twice")
+                found[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def close(first, second):
+    # the logs print six significant digits
+    return math.isclose(first, second, rel_tol=2e-5, abs_tol=1e-9)
+
+
+def power_split(run, config, root="."):
+    """The ramp's power at tt in mW by supply, from the bench's own logs."""
+    folder = os.path.join(run, "spec", "ramp", TYPICAL)
+    if not os.path.isdir(folder):
+        raise MeasurementError(f"no ramp run at {TYPICAL} in {run} ({folder} not found)")
+    figures = {}
+    for log in sorted(set(POWER_LOGS.values())):
+        names = [name for name, source in POWER_LOGS.items() if source == log]
+        figures.update(log_figures(os.path.join(folder, log), names))
+
+    for name, value in figures.items():
+        if not value > 0:
+            raise MeasurementError(f"{folder}: {name} of {value:g} is not positive")
+    if not close(figures["power_vdda_mw"] + figures["power_vddd_mw"], figures["power_blocks_mw"]):
+        raise MeasurementError(f"{folder}: power_vdda_mw and power_vddd_mw do not add up to power_blocks_mw")
+    if not close(figures["power_blocks_mw"] + figures["power_logic_mw"], figures["power_mw"]):
+        raise MeasurementError(f"{folder}: power_blocks_mw and power_logic_mw do not add up to power_mw")
+
+    # the judged figure in values.csv must be the same run's
+    specs = {spec.name: spec for spec in read_specs(config, root)}
+    if "power" in specs:
+        values = read_values(os.path.join(run, "spec", "values.csv"), set(specs))
+        judged = [figure.value for figure in values.get("power", []) if figure.where == TYPICAL]
+        if not judged:
+            raise MeasurementError(f"{run}: values.csv has no power at {TYPICAL}")
+        if not close(judged[0], figures["power_mw"]):
+            raise MeasurementError(
+                f"{run}: values.csv gives power {judged[0]:g} mW at {TYPICAL}, post.log {figures['power_mw']:g} mW")
+    return figures
+
+
+def power_rst(run, config, commit, command, root="."):
+    figures = power_split(run, config, root)
+    rows = [[supply, load, source, number(figures[name])] for supply, load, source, name in POWER_ROWS]
+    text = [first_line(run, commit, command), ""]
+    text.append(list_table(["supply", "load", "from", "power at tt (mW)"], rows, [12, 40, 32, 16]))
+    return "\n".join(text)
+
+
 def run_rst(run, commit, command, run_command):
     return (f"{first_line(run, commit, command)}\n\n"
             f".. |run| replace:: the ``{run_command}`` run of commit {commit} ({run_name(run)})\n")
@@ -432,6 +509,7 @@ def main(argv=None):
     parser.add_argument("--command", default="make datasheet", help="command named in the first line")
     parser.add_argument("--table", required=True, help="characteristics include to write")
     parser.add_argument("--logic", help="routed logic include to write")
+    parser.add_argument("--power", help="power split include to write")
     parser.add_argument("--name", help="include that defines the |run| substitution")
     parser.add_argument("--run-command", default="make signoff", help="command that made the run")
     parser.add_argument("--core", help="run folder of the drawn core's own configuration")
@@ -443,6 +521,8 @@ def main(argv=None):
         outputs = {args.table: characteristics_rst(args.run, args.config, commit, args.command)}
         if args.logic:
             outputs[args.logic] = logic_rst(args.run, args.config, commit, args.command)
+        if args.power:
+            outputs[args.power] = power_rst(args.run, args.config, commit, args.command)
         if args.layout:
             if not args.core:
                 parser.error("--layout needs --core")
