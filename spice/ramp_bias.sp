@@ -45,7 +45,7 @@ xvbpf_cap VDDA VBPF VDDA VDDA sg13_lv_pmos w=20u l=10u m=6
 * m1 replica over an m3 replica near its code-0 density, so the summing node tracks the m3 gate
 xvbn_src VBN VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u m=2
 xvbn_dio VBN VBN vbn_s VSS sg13_lv_nmos w=12u l=0.3u
-xvbn_ref vbn_s vbn_s VSS VSS sg13_lv_nmos w=3u l=0.5u
+xvbn_ref vbn_s vbn_s VSS VSS sg13_lv_nmos w=5u l=0.5u
 xvbn_off VBN pd_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xvbn_cap VSS VBN VSS VSS sg13_lv_nmos w=10u l=10u
 
@@ -53,7 +53,7 @@ xvbn_cap VSS VBN VSS VSS sg13_lv_nmos w=10u l=10u
 xvbnf_src VBNF VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u m=2
 xvbnf_dio VBNF VBNF vbnf_s VSS sg13_lv_nmos w=10.6u l=0.3u
 xvbnf_res vbnf_s vbnf_r VSS rppd w=2u l=47u
-xvbnf_ref vbnf_r vbnf_r VSS VSS sg13_lv_nmos w=3u l=0.5u
+xvbnf_ref vbnf_r vbnf_r VSS VSS sg13_lv_nmos w=5u l=0.5u
 xvbnf_off VBNF pd_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xvbnf_cap VSS VBNF VSS VSS sg13_lv_nmos w=10u l=10u
 
@@ -62,7 +62,7 @@ xvbnf_cap VSS VBNF VSS VSS sg13_lv_nmos w=10u l=10u
 * on its own line so the m5 signal does not reach the m1 gate
 xvbnk_src VBNK VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u
 xvbnk_dio VBNK VBNK vbnk_s VSS sg13_lv_nmos w=10u l=0.3u
-xvbnk_res vbnk_s VSS VSS rppd w=1u l=107u
+xvbnk_res vbnk_s VSS VSS rppd w=1u l=115u
 xvbnk_off VBNK pd_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xvbnk_cap VSS VBNK VSS VSS sg13_lv_nmos w=10u l=5u
 

@@ -25,7 +25,7 @@ xshift X GX VSS rppd w=1u l=145u
 * shift at nearly full gain; at 1.35 pf the slow part left the extracted step at
 * ss_cold 52 ns long
 xbypass X GX cap_cmim w=45u l=45u
-xsink GX VBNS VSS VSS sg13_lv_nmos w=2.5u l=1u m=2
+xsink GX VBNS VSS VSS sg13_lv_nmos w=2u l=1u m=2
 
 * dominant pole, about 57 degrees at tt
 xcomp X VSS cap_cmim w=16u l=16u

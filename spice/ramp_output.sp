@@ -5,36 +5,36 @@
 * bends the ramp through gm, sees a narrow range of gm; 0.5 um keeps that error
 * small while the pole at code 0 stays near 5 ns
 * one instance a finger, so each finger draws its own length as it will be drawn
-xmirror_in1 drain_in IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
-xmirror_in2 drain_in IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
-xmirror_in3 drain_in IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_in1 drain_in IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
+xmirror_in2 drain_in IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
+xmirror_in3 drain_in IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
 xcascode_in IOUT cascode_gate drain_in VDDA sg13_lv_pmos w=5u l=0.2u m=4
 
 * mirror output, ratio 8, regulated cascode into the load
-xmirror_out1 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
-xmirror_out2 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
-xmirror_out3 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
-xmirror_out4 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
-xmirror_out5 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
-xmirror_out6 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
-xmirror_out7 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
-xmirror_out8 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
-xmirror_out9 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
-xmirror_out10 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
-xmirror_out11 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
-xmirror_out12 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
-xmirror_out13 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
-xmirror_out14 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
-xmirror_out15 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
-xmirror_out16 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
-xmirror_out17 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
-xmirror_out18 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
-xmirror_out19 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
-xmirror_out20 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
-xmirror_out21 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
-xmirror_out22 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
-xmirror_out23 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
-xmirror_out24 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out1 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
+xmirror_out2 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
+xmirror_out3 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
+xmirror_out4 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
+xmirror_out5 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
+xmirror_out6 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
+xmirror_out7 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
+xmirror_out8 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
+xmirror_out9 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
+xmirror_out10 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
+xmirror_out11 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
+xmirror_out12 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
+xmirror_out13 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
+xmirror_out14 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
+xmirror_out15 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
+xmirror_out16 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
+xmirror_out17 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
+xmirror_out18 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
+xmirror_out19 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
+xmirror_out20 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
+xmirror_out21 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
+xmirror_out22 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
+xmirror_out23 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
+xmirror_out24 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
 
 * output sink, takes the mirror's code-0 current back out ahead of the load,
 * where it has the headroom that out lacks at 0.1 v
@@ -63,7 +63,7 @@ xload OUT VSS VSS rppd w=2u l=19.08u
 xpedestal1 pedestal VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u
 xpedestal2 pedestal VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u
 xpedestal3 pedestal VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u
-xpedestal_part pedestal VBPF VDDA VDDA sg13_lv_pmos w=13u l=1u
+xpedestal4 pedestal VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u
 xpedestal_cascode IOUT PEDESTAL_GATE pedestal VDDA sg13_lv_pmos w=5u l=0.2u m=4
 
 * pedestal cascode regulation, holds the unit drains at bias_pc plus one vsg
@@ -79,7 +79,7 @@ xreturn pedestal bias_p VDDA VDDA sg13_lv_pmos w=1u l=0.5u m=4
 * input cascode gate, 0.18 v below iout
 * a fixed gate would squeeze drain_in at code 255 or the cascode at code 0 at
 * ff_hot, so the gate follows iout
-xshift IOUT cascode_gate VSS rppd w=0.5u l=140u
+xshift IOUT cascode_gate VSS rppd w=0.5u l=165u
 xshift_bypass IOUT cascode_gate cap_cmim w=7u l=7u
 xshift_sink cascode_gate VBNS shift_mid VSS sg13_lv_nmos w=2u l=1u
 xshift_sink_low shift_mid VBNS VSS VSS sg13_lv_nmos w=2u l=1u
