@@ -5,36 +5,36 @@
 * bends the ramp through gm, sees a narrow range of gm; 0.5 um keeps that error
 * small while the pole at code 0 stays near 5 ns
 * one instance a finger, so each finger draws its own length as it will be drawn
-xmirror_in1 drain_in IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
-xmirror_in2 drain_in IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
-xmirror_in3 drain_in IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
+xmirror_in1 drain_in IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_in2 drain_in IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_in3 drain_in IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
 xcascode_in IOUT cascode_gate drain_in VDDA sg13_lv_pmos w=5u l=0.2u m=4
 
 * mirror output, ratio 8, regulated cascode into the load
-xmirror_out1 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
-xmirror_out2 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
-xmirror_out3 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
-xmirror_out4 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
-xmirror_out5 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
-xmirror_out6 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
-xmirror_out7 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
-xmirror_out8 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
-xmirror_out9 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
-xmirror_out10 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
-xmirror_out11 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
-xmirror_out12 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
-xmirror_out13 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
-xmirror_out14 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
-xmirror_out15 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
-xmirror_out16 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
-xmirror_out17 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
-xmirror_out18 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
-xmirror_out19 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
-xmirror_out20 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
-xmirror_out21 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
-xmirror_out22 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
-xmirror_out23 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
-xmirror_out24 drain_out IOUT VDDA VDDA sg13_lv_pmos w=7u l=0.5u
+xmirror_out1 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out2 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out3 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out4 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out5 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out6 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out7 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out8 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out9 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out10 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out11 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out12 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out13 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out14 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out15 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out16 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out17 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out18 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out19 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out20 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out21 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out22 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out23 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+xmirror_out24 drain_out IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
 
 * output sink, takes the mirror's code-0 current back out ahead of the load,
 * where it has the headroom that out lacks at 0.1 v
