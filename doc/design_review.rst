@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by hand calculation against the kit's process figures. A second review of the plan added two more cases (S1, S2), and a review of the first cut, run on its schematic at every corner, added eight (C1 to C8). Each case that held is listed with its severity, the fix now in the design (or the reason for none) and the bench or run of this project that covers it.
+The plan was reviewed before any circuit existed, by hand calculation against the kit's process figures. A second review of the plan added two more cases (S1, S2), a review of the first cut, run on its schematic at every corner, added eight (C1 to C8), and a review of the landed design, on scratch decks of its output stage with 30 seeds, added four (T1 to T4). Each case that held is listed with its severity, the fix now in the design (or the reason for none) and the bench or run of this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,23 @@ The plan was reviewed before any circuit existed, by hand calculation against th
      - high
      - Three VBPF reference units (20 uA more, 0.884 mW at tt), the VBPF helper at 18 sinks, and a level-shift helper sink during the wake pulse. A lower level-shift resistance was rejected, since it cost step and loop margin.
      - wake bench at every corner; whole-ramp DNL at ss_cold
+   * - T1
+     - every corner, 30 seeds: the output mirror's input ran from 10 to 60 uA, so a threshold offset between its sides bent the ramp through the change of gm, with a bow sigma near 0.2 LSB at code 128 and a segment INL of 1.1 LSB at ss_cold.
+     - high
+     - M5 copies a quarter of M3 and the pedestal source is halved, so the mirror runs from about 10 to 35 uA, in 0.5 um fingers at a ratio of 8. A sink of seven VBNO units at the mirror's output drain takes the code-0 current back out ahead of the load, where it has the headroom that OUT lacks at 0.1 V.
+     - inl row, 30 samples at every corner; make output-stage; make linearity-budget
+   * - T2
+     - ss_cold, 30 seeds: the mirror's code-0 current was the residue of M5's copy of the follower bias and a pedestal source of about 95 uA, 8.1 uA mean with a sigma of 3.7 uA, and one seed was worst at every corner.
+     - high
+     - What is cancelled is halved (T1). The separate floor source was dropped, since its small devices added their own mismatch to the residue, and the pedestal and output sink units are one instance each, as they will be drawn. The residue is about 10 uA, and OUT at code 0 is printed by make linearity-budget for every sample.
+     - inl row; make linearity-budget (pedestal mean, sigma and lowest)
+   * - T3
+     - ff_hot, no mismatch: the summing node at 0.254 V left M3c and M1 in triode, IOUT at 1.03 V left the pedestal cascode in triode at code 0, and the output bowed by 0.22 LSB at code 128.
+     - high
+     - The M3 replica that sets the summing node is narrower, which raises it by about 60 mV, and M5's second cascode is referred to a resistor, so that IOUT at ss_cold and node_5 at ff_hot both keep it in saturation. The follower's X follows the M3 gate, so M1 and M1c cannot both keep 50 mV at ff_hot while Ib keeps its headroom at ss_cold. A wider level-shift sink that lifted X made the wake-up at ss_cold 530 ns, so it was not taken. The output stage's shift sink keeps its two stacked units, since below IOUT at ss_cold there is no room for a cascode. Devices left under 50 mV are listed in doc/notes.rst with their measured effect.
+     - make output-stage (headroom table); inl_split_supply at ff_hot without mismatch; make crossings
+   * - T4
+     - tt: the power row counted VDDA and VDDD, but the decoder and register run in Icarus and draw nothing there.
+     - high
+     - The ramp bench adds the logic's power from OpenSTA on the routed netlist, with the switching activity of the ramp's own stimulus from an Icarus run of that netlist (meas.logic_power). The halved M5 branch pays for it.
+     - power row (power_mw, with power_vdda_mw, power_vddd_mw and power_logic_mw printed beside it)
