@@ -35,8 +35,20 @@ def bench_post(config, bench):
         if row.get("name") == bench:
             if "post" not in row:
                 raise MeasurementError(f"{config}: bench {bench} has no post line")
-            return shlex.split(row["post"])
+            return first_command(row["post"])
     raise MeasurementError(f"{config}: no bench named {bench}")
+
+
+def first_command(line):
+    """Words of the first command of a shell line, up to a ';', '&&' or '||'."""
+    lexer = shlex.shlex(line, posix=True, punctuation_chars=";&|")
+    lexer.whitespace_split = True
+    words = []
+    for word in lexer:
+        if word in (";", "&&", "||", "|"):
+            break
+        words.append(word)
+    return words
 
 
 def post_options(words):
@@ -95,7 +107,12 @@ def ramp_figure(run, config, specs, values, path):
     options = post_options(bench_post(config, "ramp"))
     if options.first_edge_after is None:
         raise MeasurementError("the ramp bench's post line has no --first-edge-after")
-    corners = typical_and_worst(specs["ramp_dnl"], values)
+    # a run whose whole-ramp DNL row gave no figures is drawn at tt alone
+    if "ramp_dnl" in values:
+        corners = typical_and_worst(specs["ramp_dnl"], values)
+    else:
+        corners = [TYPICAL]
+        figure_at(values, "ramp_inl", TYPICAL)
 
     figure, (top, middle, bottom) = plt.subplots(3, 1, sharex=True, figsize=SIZE,
                                                  gridspec_kw={"height_ratios": [2, 1, 1]})
@@ -104,7 +121,8 @@ def ramp_figure(run, config, specs, values, path):
                                   options.first_edge_after)
         inl, dnl = inl_dnl(codes, ramp)
         figures = worst_codes(inl, dnl)
-        agrees("ramp DNL", corner, figures.dnl_lsb, figure_at(values, "ramp_dnl", corner))
+        if "ramp_dnl" in values:
+            agrees("ramp DNL", corner, figures.dnl_lsb, figure_at(values, "ramp_dnl", corner))
         if "ramp_inl" in values and any(f.where == corner for f in values["ramp_inl"]):
             agrees("ramp INL", corner, figures.inl_lsb, figure_at(values, "ramp_inl", corner))
 
@@ -169,6 +187,13 @@ def step_figure(run, config, specs, values, path):
     save(figure, path)
 
 
+def printed(log):
+    if not os.path.isfile(log):
+        return False
+    with open(log) as handle:
+        return any(line.startswith("wake_ns =") for line in handle)
+
+
 def wake_figure(run, config, specs, values, path):
     options = post_options(bench_post(config, "wake"))
     if len(options.edge) != 1 or len(options.final_at) != 1 or not options.lsb_windows:
@@ -178,7 +203,15 @@ def wake_figure(run, config, specs, values, path):
     span = 800e-9
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=SIZE, gridspec_kw={"height_ratios": [1, 2]})
-    for corner in corners_of(values, "wake"):
+    # a run whose wake row gave no figures is drawn at the corners whose post step printed one
+    if "wake" in values:
+        corners = corners_of(values, "wake")
+    else:
+        folder = os.path.join(run, "spec", "wake")
+        corners = sorted(corner for corner in os.listdir(folder) if printed(os.path.join(folder, corner, "post.log")))
+        if not corners:
+            raise MeasurementError(f"{folder} holds no wake record")
+    for corner in corners:
         t, vectors = read_wrdata(os.path.join(run, "spec", "wake", corner, "wake.txt"))
         out = vectors[0]
         lsb = lsb_from_windows(t, out, *options.lsb_windows, samples=options.samples)
@@ -187,7 +220,8 @@ def wake_figure(run, config, specs, values, path):
             raise MeasurementError(f"final value at {final_at:g} s is outside the wake record at {corner}")
         final = float(np.interp(final_at, t, out))
         wake = settle_time(t, out, edge, final, band, end=final_at)
-        agrees("wake-up", corner, wake * 1e9, figure_at(values, "wake", corner))
+        if "wake" in values:
+            agrees("wake-up", corner, wake * 1e9, figure_at(values, "wake", corner))
 
         shown = (t >= edge - 20e-9) & (t <= edge + span)
         after = (t[shown] - edge) * 1e9

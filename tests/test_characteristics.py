@@ -6,7 +6,7 @@ from conftest import ROOT, run_module
 from meas import MeasurementError
 from meas.characteristics import (characteristics, characteristics_rst, core_rst, find_commit, logic_rst,
                                   power_rst, power_split, read_specs, read_values, worst)
-from meas.figures import bench_post, post_options
+from meas.figures import bench_post, first_command, post_options
 
 CONFIG = "tests/cases/datasheet.toml"
 POWER_CONFIG = "tests/cases/datasheet_power.toml"
@@ -204,3 +204,10 @@ def test_step_post_line():
     assert options.edge == pytest.approx([1050e-9, 1250e-9])
     assert options.window_end == pytest.approx([1250e-9, 1449e-9])
     assert options.band_lsb == 0.5
+
+
+def test_ramp_post_line_ends_at_its_first_command():
+    options = post_options(bench_post(ROOT / "signoff/felspar_ramp.toml", "ramp"))
+    assert options.first_edge_after == pytest.approx(490e-9)
+    assert first_command("python3 -m a x 490n; python3 -m b --log run.log") == ["python3", "-m", "a", "x", "490n"]
+    assert first_command("a 'b; c' && d") == ["a", "b; c"]
