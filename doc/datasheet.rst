@@ -8,7 +8,7 @@ Description
 
 Felspar-Ramp is an 8-bit current-steering ramp DAC for the column-parallel single-slope converters of an image sensor. It runs at 20 MS/s from 1.2 V supplies in IHP SG13G2 on the sg13_lv devices, and drives the 1 pF of the column comparators with a ramp from about 0.1 V at code 0 to 0.6 V at code 255 (tt). One LSB is about 1.96 mV.
 
-The array contains 255 PMOS cascode units of 0.39 uA, grouped into fifteen unary cells of 16 units and binary cells of 8, 4, 2 and 1. A switch pair steers each cell either into the summing node (SUM) or into a dump node held near the same level. A flipped-voltage-follower current buffer holds SUM near 0.29 V (tt) at every code, so the unit drains do not move with the code and the output impedance of the sources does not bend the ramp. The buffer's copy transistor M5 passes half of the current that the buffer sinks out of IOUT into the output stage. There a pedestal current is subtracted, and a PMOS mirror with a ratio of 4 and a gain-boosted output cascode drives the rest into a kit rppd load of about 2.5 kOhm at OUT.
+The array contains 255 PMOS cascode units of 0.39 uA, grouped into fifteen unary cells of 16 units and binary cells of 8, 4, 2 and 1. A switch pair steers each cell either into the summing node (SUM) or into a dump node held near the same level. A flipped-voltage-follower current buffer holds SUM near 0.39 V (tt) at every code, so the unit drains do not move with the code and the output impedance of the sources does not bend the ramp. The buffer's copy transistor M5 takes a quarter of the current that the buffer sinks out of IOUT, in the output stage. There a pedestal current is subtracted, so that the PMOS mirror's input runs from about 10 uA at code 0 to 35 uA at code 255. The mirror has a ratio of 8, a sink of about 35 uA at its output drain takes the code-0 current back out, and a gain-boosted output cascode drives the rest into a kit rppd load of about 2.5 kOhm at OUT.
 
 The decoder and retiming register (ramp_logic) turn CODE[7:0] into fifteen thermometer lines and four binary lines on the rising edge of CLK, and nineteen latch drivers pass them to the switch pairs on the falling edge. Every bias line is derived from a 10 uA reference current at IREF. The DAC is powered down between rows by PD, and wake circuits charge the main bias lines when PD falls.
 
@@ -17,7 +17,7 @@ Block diagram
 
 ::
 
-    CODE[7:0], CLK, RST_N     seg[18:0]                 SUM ~0.29 V            IOUT                OUT
+    CODE[7:0], CLK, RST_N     seg[18:0]                 SUM ~0.39 V            IOUT                OUT
     ---> ramp_logic ---> 19 x ramp_driver ---> ramp_core: array -> switches -> follower ---> ramp_output ---> rppd || 1 pF
                                                   ^ VBP, VBPC           DUMP  ^ VBN, VBNF, VBNC,    ^ VBPF, VBNO, VBNOC
     IREF, PD -------------------------> ramp_bias --------------------------- VBNK, VBNS, VBPF ---+
@@ -158,12 +158,16 @@ The rows from the segment currents are run with 30 fixed-seed mismatch samples a
 
 .. include:: characteristics.rst
 
+The active power is split by supply below, at tt over the full ramp. VDDA and VDDD are the averaged supply currents of the whole-ramp transient. VDDD there carries the latch drivers, the clock tree and the segment line buffers, while the decoder and register run in Icarus and draw nothing. Their own power is taken from OpenSTA on the routed netlist, with the switching activity of the same stimulus from an Icarus run of that netlist and without wire parasitics, and is added to give the figure of the power row.
+
+.. include:: power.rst
+
 The whole-ramp rows come from the complete circuit with the logic running in Icarus through ngspice's d_cosim. Each code is read 1 ns before the falling clock edge that ends it, and INL and DNL use the endpoint fit. The ramp starts 400 ns after PD falls, so any wake-up tail that outlasts that time shows in the first codes.
 
 .. figure:: ramp.png
    :width: 800
 
-   Whole ramp at OUT with its INL and DNL, at tt and at the corner with the worst whole-ramp DNL, from |run|, plotted by ``make datasheet``.
+   Whole ramp at OUT with its INL and DNL at tt, from |run|, plotted by ``make datasheet``. The generator adds the corner with the worst whole-ramp DNL where the run has that row's figures, and this run has none, since the ramp at ss_cold gave no figure.
 
 Linearity through the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -176,7 +180,7 @@ The real-number model (model/felspar_ramp_model.sv) builds the whole ramp from t
 Output noise
 ~~~~~~~~~~~~
 
-ngspice has no periodic noise analysis and its devices are silent in a transient, so the output noise is an estimate from .noise at static codes. benches/noise.sp holds the switch gates at codes 0, 128 and 255 through kit cells, as the buffer bench does, and integrates the noise at OUT from 1 kHz to 10 MHz. The output pole (2.5 kOhm with 1 pF, about 64 MHz) lies above that band. The figures below are from ``make noise`` on commit c667113, at tt, with the extracted core and the schematic bias and output stage.
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the output noise is an estimate from .noise at static codes. benches/noise.sp holds the switch gates at codes 0, 128 and 255 through kit cells, as the buffer bench does, and integrates the noise at OUT from 1 kHz to 10 MHz. The output pole (2.5 kOhm with 1 pF, about 64 MHz) lies above that band. The figures below are from ``make noise`` on commit 6156e8a, at tt, with the extracted core and the schematic bias and output stage.
 
 .. list-table::
    :header-rows: 1
@@ -186,16 +190,16 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
      - output noise, 1 kHz to 10 MHz (uV rms)
      - in LSB of 1.96 mV
    * - 0
-     - 395
-     - 0.20
+     - 492
+     - 0.25
    * - 128
-     - 473
-     - 0.24
-   * - 255
-     - 569
+     - 571
      - 0.29
+   * - 255
+     - 663
+     - 0.34
 
-At code 255 the noise density at OUT is 432 nV/rtHz at 100 kHz and 200 nV/rtHz at 1 MHz. The deck also checks that the kit's rppd resistors make noise in .noise, because the load is one. A lone rppd of the load's size at 200 uA gave 1.001 times the density of a plain resistor of the same value at 10 MHz. The estimate leaves out what the switching adds, such as charge injection, clock feedthrough and the drivers' supply noise.
+At code 255 the noise density at OUT is 496 nV/rtHz at 100 kHz and 230 nV/rtHz at 1 MHz. The deck also checks that the kit's rppd resistors make noise in .noise, because the load is one. A lone rppd of the load's size at 200 uA gave 1.001 times the density of a plain resistor of the same value at 10 MHz. The estimate leaves out what the switching adds, such as charge injection, clock feedthrough and the drivers' supply noise.
 
 Power-down and wake-up
 ----------------------
@@ -207,7 +211,7 @@ When PD falls, a wake pulse of about 100 ns connects helper diodes to VBP and VB
 .. figure:: wake.png
    :width: 800
 
-   OUT after PD falls at code 128 at each corner, and its error against the value 2 us later, with the 1 LSB band and the specification's limit, from |run|, plotted by ``make datasheet``.
+   OUT after PD falls at code 128 at each corner whose run gave a figure (ss_cold gave none in this run), and its error against the value 2 us later, with the 1 LSB band and the specification's limit, from |run|, plotted by ``make datasheet``.
 
 Timing
 ------

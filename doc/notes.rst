@@ -203,6 +203,8 @@ Rows still open
 ---------------
 The segment INL row was attacked three times. Units of 2 x 4 um halved the cell sigma (array alone 0.77 to 0.27 LSB worst at tt on the schematic). The output mirror went to 0.3 um and the floor cascode to one unit (mirror part of the bow 0.25 to 0.20 LSB sigma). M3 and M5 were doubled (copy part 0.21 to 0.07 LSB sigma). On the extracted core the row still misses at every corner, and one sample (18) is worst at all four, which points at the output mirror's part of the bow. Its cure (a longer mirror with the IOUT headroom to carry it, or a mirror nearer weak inversion) costs the speed at code 0 and the M5 cascode's headroom at ss_cold.
 
+The segment INL row was met by the output-stage change described under Output stage with a narrow current range.
+
 The wake-up row was attacked three times. Wide transmission gates for the helper drains brought ss_cold from 359 to 240 ns on the schematic. After the array resize, 16 um helper gate switches brought tt back from 496 to 212 ns. A lower-resistance level shift (above) mended ss_cold but not ff_hot, and was not taken. The fourth pass, under Wake-up on the extracted core, met the row.
 
 Logic through the stock flow
@@ -372,3 +374,280 @@ The model bench now runs the ramp and the holds as two ngspice processes from on
 In the CI run of commit a4f7b90 (`.ci/run` on a clean clone, empty HOME, 8 cores, with the crossing sleep deck of Crossing runs running on one thread beside it for 40 minutes) the spec rows took 2251 s, since the model bench's six processes now overlap the four ramps, and the faults 1449 s, where the run of ff04d69 had spent 17 minutes on the fault's first two model samples and was still on the third 18 minutes later when it was stopped, after it had shown the build race above. The whole run took 3745 s and 278 CPU-minutes; ramp_core's own sign-off took about a minute of it. CI stays above its aims of 30 minutes and 150 CPU-minutes, and the row stands in signoff/pending.
 
 The CI run of commit 763fb64, with nothing else on the machine, took 3024 s and 264 CPU-minutes: 1998 s for the spec rows, ending with the ramp at ss_cold (1395 s), and 997 s for the faults. Every figure equalled that of the run of a4f7b90. The power-down run at ss_cold took 840 s for its 400 ns; a rerun of the same deck from the CI run of ff04d69, with ngspice's statistics, showed 3145 time points, 744 of them rejected, and 22 Newton iterations a point, against 4.3 in the ramp. Its cause was not traced.
+
+Output stage with a narrow current range
+========================================
+
+The entries below were met between commits 452fcde and 17b0529, with `signoff sim` on the extracted core unless the schematic is named, and with scratch copies of the tree in which one netlist line was changed.
+
+Output mirror over a 6 to 1 range
+---------------------------------
+The output mirror's input ran from about 10 uA at code 0 to 60 uA at code 255, so a threshold offset between its sides bent the ramp through the change of gm, and its code-0 current was the residue of M5's copy of the follower bias and a pedestal of about 95 uA. M5 now copies a quarter of M3 and the pedestal is halved, so the mirror runs from about 10 to 35 uA, in 0.5 um fingers at a ratio of 8, and a sink of VBNO units at the mirror's output drain takes the code-0 current back out ahead of the load. At commit 8490488, with the rest of the design as before, the segment INL fell from 1.105 to 0.671 LSB worst of 120 samples (ff_hot sample 28, `signoff sim signoff/felspar_ramp.toml segments --corner tt,ss_hot,ss_cold,ff_hot -j 5`).
+
+Output stage clipped under mismatch
+-----------------------------------
+At commit 8490488 the output stage alone (make output-stage, an ideal sink in place of the M5 copy) had a code-0 mirror current as low as 4.1 uA, and eight times that was below the 40 uA output sink, so OUT sat at 0 V over the first codes in 2 seeds at ss_hot and 4 at ss_cold, with INL up to 10.4 LSB. The pedestal was trimmed so that the mirror keeps about 10 uA at code 0. The separate 10 uA floor source was dropped, since its small devices added their own mismatch to the residue, the pedestal and sink units became one instance each, as they will be drawn, and the sink went from eight units to seven. The pedestal (OUT at code 0) is printed for every sample by make linearity-budget.
+
+Summing node against the follower's X
+-------------------------------------
+At ff_hot the summing node sat at 0.254 V and left M3c 64 mV inside triode, and the segment INL without mismatch was 0.18 LSB (schematic). A narrower M3 replica under VBN and VBNF (3 um for 10 um) lifted the summing node by about 0.11 V and brought that INL to 0.056 LSB, but X follows the M3 gate through the level shift, so M1 and M1c lost what M3c gained, and the input impedance at ff_hot rose to 24.7 Ohm. A level-shift sink of 2.5 um for 2 um lifted X and brought the input impedance back to 13.9 Ohm, but Ib then kept only 59 to 85 mV above its saturation voltage at ss_cold, and the wake-up at ss_cold took 530 ns. A wake run with its nodes saved showed X still 75 mV low at 400 ns, recovering with a time constant near 140 ns, while G3 had settled. A 2.5 um level-shift helper gave 461 ns (schematic), a 4 um one 457 ns, and a 2.25 um sink 390 ns with 24.1 Ohm at ff_hot (schematic). The design keeps the 2 um sink and a 5 um replica, which raises the summing node by about 60 mV.
+
+Shift sink without a cascode
+----------------------------
+The sink under the output mirror's input-cascode shift was given a cascode on VBNOC. At ss_cold its drain, a shift below IOUT, sat at 0.18 to 0.24 V, under the source of that cascode near 0.34 V, so the cascode kept only 11 to 15 mV across it. The sink keeps its two stacked units.
+
+M5's second cascode at the crossings
+------------------------------------
+M5's second cascode took its gate from a resistor (its source near 0.34 V), since a gate that follows the NMOS threshold left it in triode at ss_cold full scale, where IOUT is lowest. With ss transistors, bcs passives and 85 C (the crossing ss_bcs_hot) the segment INL without mismatch was 0.33 LSB in the crossing runs of commit 855ecd7, and an operating point there showed M5c 7 to 16 mV inside triode, since that resistor puts node_5c lowest with bcs passives. The resistor went from 107 to 115 um. Output mirror fingers of 7 um, tried to give IOUT more room at ss_cold, made the full-scale step at ss_hot overshoot by 2.1 LSB and settle in 41.6 ns, and the power-down run at ss_cold stopped with 'timestep too small' at 1.09 ns. At 5 um the step took 38.3 ns and the same power-down deck ran to its end (0.0053 uA).
+
+Dump node after the summing node moved
+--------------------------------------
+With the summing node raised, a cell's cascode drain sat 13 mV higher when steered into the summing node than when dumped, at ss_cold. The dump diode went from 40 to 16 um, and the two levels now differ by 1 mV.
+
+Power-down start at ss_cold
+---------------------------
+In the CI run of commit 65ffc39 the wake deck at ss_cold stopped with 'timestep too small' 18 fs into its transient, which starts from the power-down operating point, and the whole ramp at ss_cold, which also starts in power-down, had reached only code 64 (3.7 us of 13.5 us) when signoff's 30-minute limit ended it, while the ramps at the other corners took 829 to 878 s. Scratch copies of that tree with one change each, run with `signoff sim signoff/felspar_ramp.toml wake --corner ss_cold`, repeated the stop with the commit as it is and with the output stage and M5 of commit 452fcde, and ran to their end in about 380 s with a wake-up of 215 ns with the dump diode at 40 um, or with IOUT pulled to VDDA in power-down. With that pull-up the sleep deck at ss_cold then stopped 12 ps into its own transient instead. In the initial solution at ss_cold, IOUT and most nodes of the output stage and the follower are held only by off devices, IOUT at 0.92 V. Looser abstol and vntol let the same sleep deck run to its end with 0.0055 uA, but were not tried on the other decks. The wake and whole-ramp DNL rows stand in signoff/pending for ss_cold.
+
+Logic power
+-----------
+The decoder and retiming register run in Icarus through d_cosim during the whole-ramp transient and draw no supply current there, so the power row left them out. Their power is now added after the run by meas.logic_power. The routed netlist is simulated in Icarus with the kit's cell models over the stimulus of the ramp deck (reset released at 100 ns, the 20 MHz clock, codes 0 to 255 one a period), and its VCD spans only the averaging window from 500 ns to 13.3 us. OpenSTA reads that VCD into the routed netlist with the flow's constraints, and the total of report_power (power_logic_mw) is added to the simulated VDDA and VDDD power (power_blocks_mw) to give power_mw. The simulation has zero delay, so glitches in the decoder are not counted, and the routed wire parasitics are left out, because the flow's SPEF exists only after a flow run. With the SPEF of one flow run the figure at tt rose from 28.8 to 29.8 uW. The typical Liberty (1.2 V, 25 C) stands for tt, the slow one (1.08 V, 125 C) for ss_hot and ss_cold, and the fast one (1.32 V, -40 C) for ff_hot, so the temperature is not that of the corner, which moves mainly the leakage.
+
+Crossing runs after the output-stage change
+-------------------------------------------
+`signoff sim benches/crossings.toml segments buffer loop sleep step --corner ff_low_hot,ss_high_cold,ss_bcs_hot,ff_wcs_cold --samples 0 -j 2` (the command of make crossings) ran once on the extracted core at commit 65ffc39, beside the CI run of the same commit. The segment rows ran with VDDD at 1.08 V and at 1.32 V, and the table gives the worse of the two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ff_low_hot
+     - ss_high_cold
+     - ss_bcs_hot
+     - ff_wcs_cold
+   * - segment INL without mismatch (LSB)
+     - 0.052
+     - 0.067
+     - 0.213
+     - 0.055
+   * - segment DNL without mismatch (LSB)
+     - 0.002
+     - 0.002
+     - 0.004
+     - 0.001
+   * - input impedance (Ohm)
+     - 15.3
+     - 7.0
+     - 15.2
+     - 6.7
+   * - phase margin (deg)
+     - 55.6
+     - 52.6
+     - 55.1
+     - 53.1
+   * - full-scale step (ns)
+     - 35.2
+     - 29.0
+     - 35.1
+     - 29.3
+   * - sleep current (uA)
+     - 1.25
+     - 0.015
+     - 0.084
+     - 0.190
+
+Every block worked and met its rows, except the power-down run at ss_high_cold with VDDD at 1.08 V, which stopped with 'timestep too small' 21 ps into its transient (the figure above is with VDDD at 1.32 V). The same case ran to its end in 2380 s on the earlier design, so the power-down state there converges narrowly on both. It is listed in signoff/pending. The segment INL without mismatch at ss_bcs_hot is the largest of the crossings; it was 0.33 LSB before the change of M5's second cascode.
+
+Headroom after the change
+-------------------------
+`signoff sim benches/output_stage.toml output_headroom --corner tt,ss_hot,ss_cold,ff_hot --samples 0 --schematic` (the headroom half of make output-stage) at commit 6156e8a gave Vds less Vdsat, PSP's own saturation voltage, for every MOS device of the follower and the output stage at codes 0, 128 and 255. The table lists each device, or group of equal fingers, with less than 50 mV at some code, by its worst code at each corner, in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+   * - ramp_output xshift_sink_low
+     - -110
+     - -132
+     - -96
+     - -128
+   * - ramp_output xbias_pc_sink_low
+     - -109
+     - -131
+     - -94
+     - -128
+   * - ramp_output xtail_low
+     - -108
+     - -128
+     - -93
+     - -126
+   * - ramp_output xbias_p_sink_low
+     - -106
+     - -126
+     - -91
+     - -124
+   * - ramp_output xbias_pc_top
+     - -64
+     - -66
+     - -53
+     - -78
+   * - ramp_fvf xm1c
+     - -14
+     - -12
+     - 64
+     - -75
+   * - ramp_output xload_in
+     - -38
+     - -43
+     - -19
+     - -61
+   * - ramp_output xload_out
+     - -36
+     - -49
+     - -25
+     - -50
+   * - ramp_fvf xm (every finger or unit)
+     - -12
+     - -23
+     - -4
+     - -47
+   * - ramp_output xpedestal_cascode
+     - 97
+     - 73
+     - 214
+     - -40
+   * - ramp_output xcascode_in
+     - 100
+     - 84
+     - 207
+     - -16
+   * - ramp_fvf xm3c
+     - 80
+     - 64
+     - 158
+     - -7
+   * - ramp_output xload_out_cascode
+     - 204
+     - -7
+     - 38
+     - 384
+   * - ramp_fvf xsink
+     - 116
+     - 96
+     - 213
+     - 6
+   * - ramp_output xcascode_out
+     - 198
+     - 8
+     - 80
+     - 328
+   * - ramp_fvf xm5c
+     - 43
+     - 29
+     - 61
+     - 19
+   * - ramp_output xpedestal (every finger or unit)
+     - 33
+     - 23
+     - 21
+     - 41
+   * - ramp_output xreturn
+     - 32
+     - 25
+     - 25
+     - 36
+   * - ramp_fvf xm5cc
+     - 212
+     - 33
+     - 46
+     - 392
+   * - ramp_output xmirror_out (every finger or unit)
+     - 46
+     - 33
+     - 42
+     - 38
+   * - ramp_output xmirror_in (every finger or unit)
+     - 45
+     - 34
+     - 42
+     - 36
+   * - ramp_output xload_in_cascode
+     - 138
+     - 122
+     - 221
+     - 45
+
+The lower halves of the stacked sinks (the _low devices) and xbias_pc_top run in triode by design, since each pair acts as one longer device, and so do the booster's load diodes xload_in and xload_out. M1 and M1c lose their margin at ff_hot, where the input impedance is 14.8 Ohm against 25 and the step settles in 33.3 ns, and M3c, the pedestal cascode and the input cascode at ff_hot leave a segment INL without mismatch of 0.073 LSB there (the CI run of 65ffc39). The output cascode and the booster's output-side cascode are at the edge at ss_hot full scale, the corner where the step is slowest (38.3 ns). The booster holds the mirror's output drain at the input's level, so both sides of the mirror sit at the same small margin and the ratio does not depend on it to first order.
+
+Linearity budget after the change
+---------------------------------
+`make linearity-budget RUN=build/signoff/felspar_ramp` on the CI run of commit 65ffc39 (.ci/run on a clean clone, extracted core, 30 samples a corner) split the segment INL as below. The path's bow at code 128 is taken against the straight line through codes 0 and 255 of the path plotted against the summed segment currents, so the array's own INL stays out of it, and it is the sum of the M5 copy's bow and the output stage's bow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - samples
+     - INL through the path, worst / median (LSB)
+     - worst INL at sample
+     - array alone, worst / median (LSB)
+     - worst array at sample
+     - path bow at code 128, sigma / mean (LSB)
+     - M5 copy bow, sigma / mean (LSB)
+     - output stage bow, sigma / mean (LSB)
+     - OUT at code 0, mean / sigma (mV)
+     - OUT at code 0, lowest (mV)
+     - lowest at sample
+   * - tt
+     - 30
+     - 0.511 / 0.236
+     - 25
+     - 0.245 / 0.138
+     - 4
+     - 0.183 / -0.020
+     - 0.085 / 0.019
+     - 0.146 / -0.039
+     - 121.5 / 22.7
+     - 66.3
+     - 1
+   * - ss_hot
+     - 30
+     - 0.520 / 0.206
+     - 25
+     - 0.220 / 0.123
+     - 4
+     - 0.181 / -0.005
+     - 0.083 / 0.036
+     - 0.145 / -0.040
+     - 115.3 / 21.2
+     - 63.0
+     - 1
+   * - ss_cold
+     - 30
+     - 0.518 / 0.267
+     - 25
+     - 0.269 / 0.151
+     - 4
+     - 0.206 / -0.075
+     - 0.090 / -0.036
+     - 0.165 / -0.038
+     - 123.8 / 28.2
+     - 54.0
+     - 1
+   * - ff_hot
+     - 30
+     - 0.473 / 0.228
+     - 14
+     - 0.223 / 0.125
+     - 4
+     - 0.179 / -0.050
+     - 0.097 / 0.009
+     - 0.134 / -0.059
+     - 114.8 / 17.9
+     - 71.7
+     - 1
+
+The array alone holds 0.22 to 0.27 LSB worst of 30, as before. Against the CI run of commit 445ff66 in Linearity budget above, the output stage's bow sigma fell from 0.18 to 0.25 LSB to 0.13 to 0.17, the path's mean bow from -0.11 to -0.33 LSB to -0.08 to -0.01, and the segment INL from 0.93 to 1.105 LSB to 0.47 to 0.52 LSB worst. The stretch row (0.5 LSB) is missed in 6 of the 120 samples, with sample 25 worst at tt, ss_hot and ss_cold.
