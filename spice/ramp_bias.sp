@@ -42,7 +42,8 @@ xvbpf_off VBPF PDB_A VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 * decoupling, x couples into vbpf through the gate-drain capacitance of ib
 xvbpf_cap VDDA VBPF VDDA VDDA sg13_lv_pmos w=20u l=10u m=6
 
-* m1 replica over an m3 replica near its code-0 density, so the summing node tracks the m3 gate
+* m1 replica over an m3 replica at twice its code-0 density, so the summing node
+* tracks the m3 gate about 60 mv higher, which keeps m3c in saturation at ff_hot
 xvbn_src VBN VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u m=2
 xvbn_dio VBN VBN vbn_s VSS sg13_lv_nmos w=12u l=0.3u
 xvbn_ref vbn_s vbn_s VSS VSS sg13_lv_nmos w=5u l=0.5u
@@ -57,7 +58,7 @@ xvbnf_ref vbnf_r vbnf_r VSS VSS sg13_lv_nmos w=5u l=0.5u
 xvbnf_off VBNF pd_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xvbnf_cap VSS VBNF VSS VSS sg13_lv_nmos w=10u l=10u
 
-* second cascode of m5, its source held near 0.34 v by a resistor rather than
+* second cascode of m5, its source held near 0.36 v by a resistor rather than
 * a diode, since iout falls at ss_cold and node_5 needs its margin at ff_hot;
 * on its own line so the m5 signal does not reach the m1 gate
 xvbnk_src VBNK VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u

@@ -3,7 +3,7 @@
 * mirror input, low-voltage cascode with its gate line on iout
 * runs from 10 to 35 ua only, so a threshold offset between the sides, which
 * bends the ramp through gm, sees a narrow range of gm; 0.5 um keeps that error
-* small while the pole at code 0 stays near 5 ns
+* small while the full-scale step at ss_hot stays within 40 ns
 * one instance a finger, so each finger draws its own length as it will be drawn
 xmirror_in1 drain_in IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
 xmirror_in2 drain_in IOUT VDDA VDDA sg13_lv_pmos w=5u l=0.5u
@@ -56,9 +56,8 @@ xload OUT VSS VSS rppd w=2u l=19.08u
 
 * pedestal source
 * vbpf units, like ib, so a disturbance on vbpf moves ib and i_c the same way;
-* 3.8 units leave about 10 ua in the mirror at code 0, where the m5 copy of ib
-* with its shift sink takes 4.6 units, and no separate floor source adds its own
-* mismatch to that residue
+* four units leave about 10 ua of the m5 copy in the mirror at code 0, and no
+* separate floor source adds its own mismatch to that residue
 * one instance a unit, so each unit draws its own mismatch as it will be drawn
 xpedestal1 pedestal VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u
 xpedestal2 pedestal VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u
@@ -76,7 +75,7 @@ xsense_load PEDESTAL_AMP bias_p VDDA VDDA sg13_lv_pmos w=1u l=0.5u m=2
 * returns the sense and level shift currents
 xreturn pedestal bias_p VDDA VDDA sg13_lv_pmos w=1u l=0.5u m=4
 
-* input cascode gate, 0.18 v below iout
+* input cascode gate, about 0.2 v below iout
 * a fixed gate would squeeze drain_in at code 255 or the cascode at code 0 at
 * ff_hot, so the gate follows iout
 xshift IOUT cascode_gate VSS rppd w=0.5u l=165u
