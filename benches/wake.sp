@@ -33,10 +33,11 @@ cload OUT 0 1p
 .control
 set num_threads=1
 * the logic's bridges make ngspice cut trtol to 1; the analog edges set the step, so the default is restored
-* every node gets 1e12 ohm to ground: from the power-down state at tt and ss_cold
-* the transient crawled without it (over 4 minutes for 300 ns against 90 s), and
-* it leaks at most 1.3 pa from each node
-option method=gear reltol=1e-4 xtrtol=7 rshunt=1e12
+* abstol 0.1 na: in power-down the supply carries nanoamperes, and the solver's
+* nanovolt noise across the decoupling at vdda moves its branch by tens of pa,
+* past the default 1 pa, so the step collapsed (40 ns of power-down ran over
+* 10 minutes at tt); the figure is read on out, where 0.1 na is nothing
+option method=gear reltol=1e-4 xtrtol=7 abstol=1e-10
 save v(OUT)
 shell cp $ROOT/build/rtl/ramp_logic.vvp .
 tran 0.1n 2900n 0 2n

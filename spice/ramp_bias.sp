@@ -139,6 +139,9 @@ xhelp_fk_sleep help_fd pd_a VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * at ss_cold, which moved x and so the follower current through the output
 * conductance of ib
 xhelp_ls GX help_gate VSS VSS sg13_lv_nmos w=2u l=1u
+* m3 gate low in power-down, and x with it through the shift, sum, node_1 and
+* node_3 then sit between devices whose terminals are all near vss
+xgx_off GX pd_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * wire estimates
 cw_vbp VBP VDDA 50f

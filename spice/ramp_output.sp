@@ -113,6 +113,26 @@ xload_out_cascode BOOST VBNS load_out_low VSS sg13_lv_nmos w=8u l=1u
 * output cascode off in power-down, so the mirror's leakage does not reach the load
 xsleep_off BOOST_GATE PDB_A VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 
+* power-down levels, so that no node is held only by off devices
+* drain_out, load_in and tail go low: pinned high, the output cascode and the
+* booster loads leaked 0.3 ua each at ff_hot; fold_out and load_out_low, left
+* between off devices once those are low, go low with them
+xpd_inv_p pd_local PDB_A VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+xpd_inv_n pd_local PDB_A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xiout_off IOUT PDB_A VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+xdrain_in_off drain_in PDB_A VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+xdrain_out_off drain_out pd_local VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xunits_off pedestal PDB_A VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+xpedestal_off PEDESTAL_AMP PDB_A VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+xsense_off sense pd_local VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xbias_p_off bias_p PDB_A VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+xbias_pc_off bias_pc PDB_A VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+xbias_pc_top_off bias_pc_top PDB_A VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+xtail_off tail pd_local VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xload_in_off load_in pd_local VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xfold_out_off fold_out pd_local VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xload_out_off load_out_low pd_local VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
 * compensation for 60 degrees at code 0
 xboost_comp BOOST VDDA cap_cmim w=7u l=7u
 
