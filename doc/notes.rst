@@ -408,6 +408,12 @@ Power-down start at ss_cold
 ---------------------------
 In the CI run of commit 65ffc39 the wake deck at ss_cold stopped with 'timestep too small' 18 fs into its transient, which starts from the power-down operating point, and the whole ramp at ss_cold, which also starts in power-down, had reached only code 64 (3.7 us of 13.5 us) when signoff's 30-minute limit ended it, while the ramps at the other corners took 829 to 878 s. Scratch copies of that tree with one change each, run with `signoff sim signoff/felspar_ramp.toml wake --corner ss_cold`, repeated the stop with the commit as it is and with the output stage and M5 of commit 452fcde, and ran to their end in about 380 s with a wake-up of 215 ns with the dump diode at 40 um, or with IOUT pulled to VDDA in power-down. With that pull-up the sleep deck at ss_cold then stopped 12 ps into its own transient instead. In the initial solution at ss_cold, IOUT and most nodes of the output stage and the follower are held only by off devices, IOUT at 0.92 V. Looser abstol and vntol let the same sleep deck run to its end with 0.0055 uA, but were not tried on the other decks. The wake and whole-ramp DNL rows stand in signoff/pending for ss_cold.
 
+Scratch runs on the tree that became commit db636a3, with the extracted core, found the cause. A 40 ns power-down deck that saved every node showed the solution moving by up to 2 nV from one time point to the next, alternating in sign, on VBP, the array's source nodes and the other lines near VDDA, and the VDDA branch current moving by up to 50 pA with it, through the decoupling at VDDA. In power-down that branch carries nanoamperes (67 nA at tt), so its tolerance is about 1 pA (abstol) plus 1e-4 of the current, and the noise alone failed it: the step shrank until it stopped or crawled, and which deck and corner did so changed with unrelated edits. Without rshunt the same 40 ns ran for over 10 minutes at tt without finishing; with abstol at 0.1 nA it finished in seconds at tt and ss_cold (76 time points), and at 10 pA it still crawled at tt. rshunt had only moved which cases crawled, and it set the levels of the nodes held by leakage (the wake-up at ss_cold was 216 ns with it and 181 ns without, on a scratch tree). The wake, sleep and ramp decks now take abstol=1e-10 and no rshunt.
+
+In the same change every line of the output stage that power-down left between off devices got a driver: IOUT, drain_in, the pedestal units' drain, the pedestal amplifier, bias_p, bias_pc and bias_pc_top go to VDDA, and drain_out, sense, tail, load_in, fold_out and load_out_low to VSS; in ramp_bias M3's gate GX goes to VSS, and X follows it through the shift. With drain_out and load_in at VDDA the sleep current at ff_hot was 1.94 uA (an operating point in power-down put 0.33 uA on load_in and 0.30 uA on drain_out, through the output cascode into OUT); with them low it was 1.35 uA, but fold_out and load_out_low were then left between off devices and the wake deck crawled again; with those two low as well it is 1.48 uA. The array's source and cascode nodes, the replica's source in ramp_bias and the midpoints of stacks of two off NMOS are still held by leakage alone.
+
+On that tree `signoff sim signoff/felspar_ramp.toml BENCH --corner C` gave a wake-up of 206.5, 180.2, 209.0 and 261.9 ns at tt, ss_cold, ss_hot and ff_hot (283 to 310 s a run), a sleep current of 0.067, 0.0047, 0.090 and 1.480 uA (46 to 49 s a run, against 2.5 to 4 minutes before), and the whole ramp at ss_cold in 788 s with an INL of 0.432 LSB and a DNL of 0.133 LSB. The sleep crossing at ss_high_cold (`signoff sim benches/crossings.toml sleep --corner ss_high_cold --samples 0`) gave 0.0152 uA with VDDD at 1.32 V and 0.0147 uA with VDDD at 1.08 V, in 46 s.
+
 Logic power
 -----------
 The decoder and retiming register run in Icarus through d_cosim during the whole-ramp transient and draw no supply current there, so the power row left them out. Their power is now added after the run by meas.logic_power. The routed netlist is simulated in Icarus with the kit's cell models over the stimulus of the ramp deck (reset released at 100 ns, the 20 MHz clock, codes 0 to 255 one a period), and its VCD spans only the averaging window from 500 ns to 13.3 us. OpenSTA reads that VCD into the routed netlist with the flow's constraints, and the total of report_power (power_logic_mw) is added to the simulated VDDA and VDDD power (power_blocks_mw) to give power_mw. The simulation has zero delay, so glitches in the decoder are not counted, and the routed wire parasitics are left out, because the flow's SPEF exists only after a flow run. With the SPEF of one flow run the figure at tt rose from 28.8 to 29.8 uW. The typical Liberty (1.2 V, 25 C) stands for tt, the slow one (1.08 V, 125 C) for ss_hot and ss_cold, and the fast one (1.32 V, -40 C) for ff_hot, so the temperature is not that of the corner, which moves mainly the leakage.
@@ -456,6 +462,8 @@ Crossing runs after the output-stage change
      - 0.190
 
 Every block worked and met its rows, except the power-down run at ss_high_cold with VDDD at 1.08 V, which stopped with 'timestep too small' 21 ps into its transient (the figure above is with VDDD at 1.32 V). The same case ran to its end in 2380 s on the earlier design, so the power-down state there converges narrowly on both. It is listed in signoff/pending. The segment INL without mismatch at ss_bcs_hot is the largest of the crossings; it was 0.33 LSB before the change of M5's second cascode.
+
+After the power-down change the same command (make crossings) ran once more at commit db636a3, alone on the machine, in 4.5 minutes of wall time. Every row was met, and the power-down run at ss_high_cold with VDDD at 1.08 V ran to its end (0.0147 uA). The segment, input impedance, phase margin and step figures equalled those of the table above to the digits shown; the sleep current was 1.14, 0.015, 0.090 and 0.193 uA at ff_low_hot, ss_high_cold, ss_bcs_hot and ff_wcs_cold.
 
 Headroom after the change
 -------------------------
