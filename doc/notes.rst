@@ -414,6 +414,10 @@ In the same change every line of the output stage that power-down left between o
 
 On that tree `signoff sim signoff/felspar_ramp.toml BENCH --corner C` gave a wake-up of 206.5, 180.2, 209.0 and 261.9 ns at tt, ss_cold, ss_hot and ff_hot (283 to 310 s a run), a sleep current of 0.067, 0.0047, 0.090 and 1.480 uA (46 to 49 s a run, against 2.5 to 4 minutes before), and the whole ramp at ss_cold in 788 s with an INL of 0.432 LSB and a DNL of 0.133 LSB. The sleep crossing at ss_high_cold (`signoff sim benches/crossings.toml sleep --corner ss_high_cold --samples 0`) gave 0.0152 uA with VDDD at 1.32 V and 0.0147 uA with VDDD at 1.08 V, in 46 s.
 
+Model bench options apart from the ramp bench's
+-----------------------------------------------
+model/bench.py wrote its ramp and holds decks with its own copy of the ramp bench's option line, so abstol=1e-10 did not reach them. In the CI run of commit fc185b1 (.ci/run on a clean clone, 44.8 minutes, 233 CPU-minutes) both decks of the model row's tt sample 2 stopped with 'timestep too small' 241 ns into their transient, 141 ns after power-down is released, while samples 1 and 3 gave 0.113 and 0.119 LSB; every other row was met, and the model fault could then catch nothing. The ramp deck of that sample, rerun by hand from its run folder, stopped at the same time point in 30 s, and with abstol=1e-10 added ran to its end in 629 s. The bench now takes the option line from benches/ramp.sp and refuses a ramp bench with none or more than one.
+
 Logic power
 -----------
 The decoder and retiming register run in Icarus through d_cosim during the whole-ramp transient and draw no supply current there, so the power row left them out. Their power is now added after the run by meas.logic_power. The routed netlist is simulated in Icarus with the kit's cell models over the stimulus of the ramp deck (reset released at 100 ns, the 20 MHz clock, codes 0 to 255 one a period), and its VCD spans only the averaging window from 500 ns to 13.3 us. OpenSTA reads that VCD into the routed netlist with the flow's constraints, and the total of report_power (power_logic_mw) is added to the simulated VDDA and VDDD power (power_blocks_mw) to give power_mw. The simulation has zero delay, so glitches in the decoder are not counted, and the routed wire parasitics are left out, because the flow's SPEF exists only after a flow run. With the SPEF of one flow run the figure at tt rose from 28.8 to 29.8 uW. The typical Liberty (1.2 V, 25 C) stands for tt, the slow one (1.08 V, 125 C) for ss_hot and ss_cold, and the fast one (1.32 V, -40 C) for ff_hot, so the temperature is not that of the corner, which moves mainly the leakage.

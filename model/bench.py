@@ -65,6 +65,14 @@ def replace_once(text, pattern, replacement, where):
     return result
 
 
+def ramp_options(control):
+    """The one option line of the ramp bench's control section."""
+    lines = re.findall(r"^option .*$", control, flags=re.MULTILINE)
+    if len(lines) != 1:
+        raise BenchError(f"benches/ramp.sp: expected one option line, found {len(lines)}")
+    return lines[0]
+
+
 def probed_top(root):
     """spice/felspar_ramp.sp with a 0 V source in series with IOUT between the core and the output stage."""
     text = (root / "spice" / "felspar_ramp.sp").read_text()
@@ -128,7 +136,11 @@ def write_deck(run_dir, root, header, netlist, name, steps, stop):
 
     # the stimulus of the ramp bench, with its code pulses replaced by the steps
     ramp = expand((root / "benches" / "ramp.sp").read_text(), root)
-    body = ramp.split("\n", 1)[1].split(".control", 1)[0]
+    parts = ramp.split("\n", 1)[1].split(".control", 1)
+    if len(parts) != 2:
+        raise BenchError("benches/ramp.sp: no .control section")
+    body, control = parts
+    options = ramp_options(control)
     body = replace_once(body, r"^\.include \S*/benches/whole_circuit\.inc$",
                         whole.replace("\\", "\\\\"), "benches/ramp.sp")
     for bit in range(8):
@@ -143,8 +155,8 @@ def write_deck(run_dir, root, header, netlist, name, steps, stop):
         f"{body}\n"
         ".control\n"
         "set num_threads=1\n"
-        "* as in the ramp bench, whose codes are read where they have settled\n"
-        "option method=gear reltol=3e-4 xtrtol=20\n"
+        "* the ramp bench's own, whose codes are read where they have settled\n"
+        f"{options}\n"
         f"save {' '.join(VECTORS)}\n"
         f"shell cp {root}/build/rtl/ramp_logic.vvp .\n"
         f"tran 1n {stop * 1e9:.0f}n 0 5n\n"

@@ -6,7 +6,7 @@ from meas import MeasurementError
 from meas.linearity import read_ramp
 from model.bench import (BINARY_CODES, FIRST_CODE, HOLD, HOLD_CODES, HOLD_START, PATH_CODES,
                          PERIOD, BenchError, code_source, compare, edge_dynamics, hold_sequence,
-                         hold_stop, parameters, probed_top, ramp_sequence, read_holds,
+                         hold_stop, parameters, probed_top, ramp_options, ramp_sequence, read_holds,
                          same_sample, wake_dynamics)
 
 # cells of 16.25, 16.5, ... uA, binary cells of 1.1, 2.1, 4.1 and 8.1 uA on a 10 uA offset
@@ -179,6 +179,22 @@ def test_probed_top_refuses_an_unknown_top(tmp_path):
     with pytest.raises(BenchError, match="IOUT exactly once"):
         probed_top(tmp_path)
 
+
+
+def test_ramp_options_are_the_ramp_benchs_own():
+    control = (ROOT / "benches" / "ramp.sp").read_text().split(".control", 1)[1]
+    line = ramp_options(control)
+    assert line.startswith("option method=gear ")
+    assert line in control.splitlines()
+
+
+@pytest.mark.parametrize("control, found", [
+    ("set num_threads=1\ntran 1n 10n\n", 0),
+    ("option reltol=1e-4\noption abstol=1e-10\n", 2),
+])
+def test_ramp_options_refuses_none_or_two(control, found):
+    with pytest.raises(BenchError, match=f"found {found}"):
+        ramp_options(control)
 
 def pwl_levels(source, times):
     points = source.split("pwl(")[1].rstrip(")").split()
