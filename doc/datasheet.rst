@@ -167,7 +167,7 @@ The whole-ramp rows come from the complete circuit with the logic running in Ica
 .. figure:: ramp.png
    :width: 800
 
-   Whole ramp at OUT with its INL and DNL at tt, from |run|, plotted by ``make datasheet``. The generator adds the corner with the worst whole-ramp DNL where the run has that row's figures, and this run has none, since the ramp at ss_cold gave no figure.
+   Whole ramp at OUT with its INL and DNL at tt and at the corner with the worst whole-ramp DNL, from |run|, plotted by ``make datasheet``. At ss_cold the first codes carry the wake-up's tail, about 0.4 LSB high 300 to 500 ns after PD falls in the wake-up figure below, which the endpoint fit spreads over the ramp.
 
 Linearity through the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -204,14 +204,14 @@ At code 255 the noise density at OUT is 496 nV/rtHz at 100 kHz and 230 nV/rtHz a
 Power-down and wake-up
 ----------------------
 
-PD high turns the analog blocks off. Every power-down switch takes its gate from a level shifter into the VDDA domain, so VDDD may sit below VDDA. The reference current keeps flowing into its diode at IREF, the bias lines are pulled to their off levels, the output cascode is turned off and OUT falls to near VSS. RST_N should be held low while PD is high. The register then holds code 0, and the power-down current rows are measured in that state.
+PD high turns the analog blocks off. Every power-down switch takes its gate from a level shifter into the VDDA domain, so VDDD may sit below VDDA. The reference current keeps flowing into its diode at IREF, the bias lines are pulled to their off levels, the output cascode is turned off and OUT falls to near VSS. IOUT and the lines inside the output stage are driven to VDDA or VSS and the follower's M3 gate to VSS, so that these levels are not left to leakage; the unit array's source and cascode nodes still are. RST_N should be held low while PD is high. The register then holds code 0, and the power-down current rows are measured in that state.
 
 When PD falls, a wake pulse of about 100 ns connects helper diodes to VBP and VBPF, so both lines land near their level at the corner before their references take over. The VBP helper is ten times the array replica, at the replica's own length and current density. The VBPF helper has ten units of the VBPF reference device against the reference's three, fed by 18 sink units against the reference's six, so it runs at nearly the reference's current density. During the same pulse a third helper adds half of the level-shift sink's current to it, which charges the level shift's bypass capacitor, empty after power-down. The wake-up row releases PD and RST_N together at code 128. The code is then taken on the next rising edge of CLK and reaches the switches on the falling edge after it, and those 50 ns are counted. Wake-up ends when OUT stays within 1 LSB of its value 2 us after the release.
 
 .. figure:: wake.png
    :width: 800
 
-   OUT after PD falls at code 128 at each corner whose run gave a figure (ss_cold gave none in this run), and its error against the value 2 us later, with the 1 LSB band and the specification's limit, from |run|, plotted by ``make datasheet``.
+   OUT after PD falls at code 128 at each corner, and its error against the value 2 us later, with the 1 LSB band and the specification's limit, from |run|, plotted by ``make datasheet``.
 
 Timing
 ------

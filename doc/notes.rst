@@ -375,6 +375,8 @@ In the CI run of commit a4f7b90 (`.ci/run` on a clean clone, empty HOME, 8 cores
 
 The CI run of commit 763fb64, with nothing else on the machine, took 3024 s and 264 CPU-minutes: 1998 s for the spec rows, ending with the ramp at ss_cold (1395 s), and 997 s for the faults. Every figure equalled that of the run of a4f7b90. The power-down run at ss_cold took 840 s for its 400 ns; a rerun of the same deck from the CI run of ff04d69, with ngspice's statistics, showed 3145 time points, 744 of them rejected, and 22 Newton iterations a point, against 4.3 in the ramp. Its cause was not traced.
 
+In the CI run of commit 8ae8fba (2719 s, 237.9 CPU-minutes), the first with the power-down decks on abstol=1e-10, the run folders gave: the ramp 811 to 896 s at every corner (ss_cold 811 s, where the run of commit 65ffc39 was ended at its 30-minute limit), wake 246 to 266 s, sleep 32 to 55 s (660 s at ss_cold in the run above), step 155 to 171 s, and the model bench's three ramps 791 to 834 s. The spec rows took 1460 s and the faults 1213 s, so the longest single runs are now the four ramps and the model bench's ramps, each near 14 minutes of one thread.
+
 Output stage with a narrow current range
 ========================================
 
@@ -417,6 +419,76 @@ On that tree `signoff sim signoff/felspar_ramp.toml BENCH --corner C` gave a wak
 Model bench options apart from the ramp bench's
 -----------------------------------------------
 model/bench.py wrote its ramp and holds decks with its own copy of the ramp bench's option line, so abstol=1e-10 did not reach them. In the CI run of commit fc185b1 (.ci/run on a clean clone, 44.8 minutes, 233 CPU-minutes) both decks of the model row's tt sample 2 stopped with 'timestep too small' 241 ns into their transient, 141 ns after power-down is released, while samples 1 and 3 gave 0.113 and 0.119 LSB; every other row was met, and the model fault could then catch nothing. The ramp deck of that sample, rerun by hand from its run folder, stopped at the same time point in 30 s, and with abstol=1e-10 added ran to its end in 629 s. The bench now takes the option line from benches/ramp.sp and refuses a ramp bench with none or more than one.
+
+Mismatch draws after the power-down change
+------------------------------------------
+In the CI run of commit 8ae8fba (.ci/run on a clean clone) the segment INL worst of 30 was 0.525, 0.490, 0.623 and 0.564 LSB at tt, ss_hot, ss_cold and ff_hot, against 0.511, 0.520, 0.518 and 0.473 in the run of commit 65ffc39, and the DNL 0.194, 0.172, 0.214 and 0.174 against 0.146, 0.131, 0.161 and 0.133, although the devices added for power-down are off in run mode. ngspice draws each instance's mismatch in netlist order, so the sixteen new instances in ramp_bias and ramp_output moved the draws of every device after them. `signoff sim signoff/felspar_ramp.toml segments --corner ss_cold --samples 16` ran on three trees: commit 50428aa, before the change; the tree of commit 8ae8fba with every new device's drain tied to its own source, so that they conduct nothing but are drawn as before; and the CI run itself. The second equalled the CI run in every sample to four digits (INL of sample 15 0.6234 LSB in both, 0.3289 before the change; worst of the 16 samples 0.510 LSB before the change and 0.623 LSB in both after it), so the figures moved with the draws, not with the circuit. `make linearity-budget RUN=build/signoff/felspar_ramp` on the run of commit 8ae8fba split them as below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - samples
+     - INL through the path, worst / median (LSB)
+     - worst INL at sample
+     - array alone, worst / median (LSB)
+     - worst array at sample
+     - path bow at code 128, sigma / mean (LSB)
+     - M5 copy bow, sigma / mean (LSB)
+     - output stage bow, sigma / mean (LSB)
+     - OUT at code 0, mean / sigma (mV)
+     - OUT at code 0, lowest (mV)
+     - lowest at sample
+   * - tt
+     - 30
+     - 0.525 / 0.196
+     - 15
+     - 0.223 / 0.148
+     - 19
+     - 0.168 / -0.039
+     - 0.079 / 0.005
+     - 0.127 / -0.045
+     - 118.2 / 19.7
+     - 78.9
+     - 15
+   * - ss_hot
+     - 30
+     - 0.490 / 0.192
+     - 15
+     - 0.198 / 0.130
+     - 19
+     - 0.167 / -0.022
+     - 0.076 / 0.024
+     - 0.129 / -0.046
+     - 112.2 / 18.3
+     - 75.5
+     - 15
+   * - ss_cold
+     - 30
+     - 0.623 / 0.221
+     - 15
+     - 0.247 / 0.164
+     - 19
+     - 0.185 / -0.097
+     - 0.084 / -0.052
+     - 0.143 / -0.044
+     - 120.0 / 23.4
+     - 73.9
+     - 15
+   * - ff_hot
+     - 30
+     - 0.564 / 0.192
+     - 29
+     - 0.202 / 0.133
+     - 19
+     - 0.172 / -0.066
+     - 0.089 / -0.002
+     - 0.118 / -0.064
+     - 112.1 / 16.1
+     - 79.3
+     - 15
+
+The array alone holds 0.20 to 0.25 LSB worst of 30, and the output stage's bow sigma 0.12 to 0.14 LSB, as in the draw of commit 65ffc39 (0.22 to 0.27 and 0.13 to 0.17). Sample 15 is worst at three corners, and its OUT at code 0 is the lowest at all four (74 to 79 mV), the pedestal residue that T2 named. The row (0.8 LSB) is met at every corner; the stretch row (0.5 LSB) is missed in 6 of the 120 samples.
 
 Logic power
 -----------

@@ -33,34 +33,36 @@ ramp_core (the unit array, the switch pairs and the follower) is drawn by layout
 
 ## Results
 
-Figures from `.ci/run` (`make check`) on a clean clone of commit 65ffc39, with an empty HOME. That run ended SIGNOFF FAIL for felspar_ramp, because the wake and whole-ramp DNL rows gave no figure at ss_cold, and SIGNOFF PASS for ramp_core. Both rows now stand in signoff/pending with what the run showed, and commit 6156e8a, which adds them there and changes no circuit, bench or limit, is the one that CI signs as OPEN. Every transistor bench simulates ramp_core from its capacitance-only extraction and ramp_bias, ramp_output and the drivers from their schematics with estimated wire loads. The corners are tt; ss_hot and ss_cold at 1.08 V, 85 C and -20 C with wcs passives; ff_hot at 1.32 V and 85 C with bcs passives. The segment rows take the worst of 30 fixed-seed mismatch samples, the model row the worst of 3.
+Figures from `.ci/run` (`make check`) on a clean clone of commit 8ae8fba, with an empty HOME. That run ended SIGNOFF PASS for felspar_ramp and SIGNOFF PASS for ramp_core. Every transistor bench simulates ramp_core from its capacitance-only extraction and ramp_bias, ramp_output and the drivers from their schematics with estimated wire loads. The corners are tt; ss_hot and ss_cold at 1.08 V, 85 C and -20 C with wcs passives; ff_hot at 1.32 V and 85 C with bcs passives. The segment rows take the worst of 30 fixed-seed mismatch samples, the model row the worst of 3.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|---|
-| segment INL (output path included), LSB | at most 0.8 | 0.511 | 0.520 | 0.518 | 0.473 | extracted core | met |
-| segment DNL, LSB | at most 0.5 | 0.146 | 0.131 | 0.161 | 0.133 | extracted core | met |
+| segment INL (output path included), LSB | at most 0.8 | 0.525 | 0.490 | 0.623 | 0.564 | extracted core | met |
+| segment DNL, LSB | at most 0.5 | 0.194 | 0.172 | 0.214 | 0.174 | extracted core | met |
 | input impedance at 10 MHz, Ohm | at most 25 | 9.38 | 13.5 | 7.59 | 14.8 | extracted core | met |
 | phase margin, every local loop, deg | at least 45 | 53.8 | 55.3 | 52.9 | 55.3 | extracted core | met |
-| full-scale step to 0.5 LSB, ns | at most 40 | 31.5 | 38.3 | 31.7 | 33.3 | extracted core | met |
-| wake-up to 1 LSB, ns | at most 300 | 206 | 209 | no figure | 262 | extracted core | pending |
-| power-down current on VDDA, uA | at most 2 | 0.066 | 0.084 | 0.0053 | 1.61 | extracted core | met |
+| full-scale step to 0.5 LSB, ns | at most 40 | 31.5 | 38.3 | 31.6 | 33.3 | extracted core | met |
+| wake-up to 1 LSB, ns | at most 300 | 206 | 209 | 180 | 262 | extracted core | met |
+| power-down current on VDDA, uA | at most 2 | 0.067 | 0.090 | 0.0047 | 1.48 | extracted core | met |
 | active power over a full ramp, mW | at most 0.9 | 0.876 | | | | extracted core and routed logic | met |
 | whole-ramp INL, LSB | at most 0.8 | 0.071 | | | | extracted core | met |
-| whole-ramp DNL, LSB | at most 0.5 | 0.064 | 0.100 | no figure | 0.045 | extracted core | pending |
-| model INL against the transistor ramp, LSB | at most 0.2 | 0.096 | | | | model and extracted core | met |
+| whole-ramp DNL, LSB | at most 0.5 | 0.064 | 0.101 | 0.133 | 0.045 | extracted core | met |
+| model INL against the transistor ramp, LSB | at most 0.2 | 0.119 | | | | model and extracted core | met |
 | logic testbench failures | 0 | 0 | | | | RTL and model in Icarus | met |
 | unknown outputs after reset | 0 | 0 | | | | RTL in Icarus | met |
 | setup slack, slow Liberty corner, 5 % derate, ns | at least 0 | 24.1 | | | | routed netlist | met |
 | hold slack, fast Liberty corner, 5 % derate, ns | at least 0 | 0.272 | | | | routed netlist | met |
 | router and antenna violations | 0 | 0 | | | | routed netlist | met |
 
-The logic, reset and flow rows simulate no corner; signoff files them under tt, and the flow times the routed logic at the kit's slow and fast Liberty corners itself. At ss_cold the wake deck stopped with 'timestep too small' 18 fs after it started from the power-down operating point, and the whole ramp, which also starts in power-down, had reached code 64 when signoff's 30-minute limit ended it (doc/notes.rst, Power-down start at ss_cold). The project's own rows were met in the same run: the power-down current at ff_hot with VDDD at 1.08 V (1.61 uA), and the segment rows without mismatch with the supplies apart (INL 0.073 LSB and DNL 0.002 LSB at ff_hot with VDDD at 1.08 V; INL 0.095 LSB and DNL 0.002 LSB at ss_cold with VDDD at 1.32 V). signoff/ramp_core.toml signed off the drawn core in the same run with SIGNOFF PASS: DRC clean, LVS matched, 45,250 um2 drawn, its input impedance 14.8 Ohm worst, and its planted layout fault caught by LVS. The three whole-circuit faults were caught: the level-shift bypass left out (stability row), the binary MSB line outside the reset (reset row) and the 1-unit line taken round the register (model row).
+The logic, reset and flow rows simulate no corner; signoff files them under tt, and the flow times the routed logic at the kit's slow and fast Liberty corners itself. The stretch rows were missed: segment INL 0.5 LSB (6 of the 120 samples above it) and wake-up 150 ns. The project's own rows were met in the same run: the power-down current at ff_hot with VDDD at 1.08 V (1.48 uA), and the segment rows without mismatch with the supplies apart (INL 0.073 LSB and DNL 0.002 LSB at ff_hot with VDDD at 1.08 V; INL 0.095 LSB and DNL 0.002 LSB at ss_cold with VDDD at 1.32 V). signoff/ramp_core.toml signed off the drawn core in the same run with SIGNOFF PASS: DRC clean, LVS matched, 45,250 um2 drawn, and its planted layout fault caught by LVS. The three whole-circuit faults were caught: the level-shift bypass left out (stability row), the binary MSB line outside the reset (reset row) and the 1-unit line taken round the register (model row).
+
+The segment figures differ from those of the earlier run of commit 65ffc39 (0.47 to 0.52 LSB INL worst) because the devices added for power-down moved ngspice's mismatch draws of the devices after them in the netlist; with those devices kept but conducting nothing, the segment figures at ss_cold equalled the run's to four digits (doc/notes.rst, Mismatch draws after the power-down change).
 
 The active power of 0.876 mW at tt is the sum of three parts: 0.841 mW on VDDA and 0.0057 mW on VDDD from the whole-ramp transient (the latch drivers, the clock tree and the logic's line buffers), and 0.0288 mW for the decoder and register, which draw nothing in the cosimulation and are counted by OpenSTA on the routed netlist with the switching activity of the ramp's own stimulus, without wire parasitics (meas/logic_power.py).
 
-The segment rows use the nineteen cell currents into the held summing node and the output path's transfer at codes 0, 64, 128, 192 and 255, all from one DC sweep in one mismatch sample. In the same run the array alone reached 0.22 to 0.27 LSB INL worst of 30, and the output stage's bow at code 128 had a sigma of 0.13 to 0.17 LSB (`make linearity-budget`, doc/notes.rst, Linearity budget after the change). The whole ramp is the complete circuit with its logic running in Icarus through ngspice's d_cosim, 13.5 us at 20 MS/s from 400 ns after power-down is released. The datasheet gives the same run's figures with their typical values, and the linearity of all 120 samples through the real-number model.
+The segment rows use the nineteen cell currents into the held summing node and the output path's transfer at codes 0, 64, 128, 192 and 255, all from one DC sweep in one mismatch sample. In the same run the array alone reached 0.20 to 0.25 LSB INL worst of 30, and the output stage's bow at code 128 had a sigma of 0.12 to 0.14 LSB (`make linearity-budget`). The whole ramp is the complete circuit with its logic running in Icarus through ngspice's d_cosim, 13.5 us at 20 MS/s from 400 ns after power-down is released. The datasheet gives the same run's figures with their typical values, and the linearity of all 120 samples through the real-number model.
 
-That run took 3594 s of wall time and 237.6 CPU-minutes of user time on 8 cores (`time .ci/run` with an empty HOME), with `make crossings` running on two threads beside it for its first half hour and scratch runs for its last ten minutes: 2421 s for the spec rows, ended by the ramp at ss_cold at its limit, 1143 s for the faults, and about half a minute for ramp_core. The ramps at tt, ss_hot and ff_hot took 829 to 878 s of one thread. CI misses its aims of 30 minutes and 150 CPU-minutes; that, and the open rows, are listed in signoff/pending, and the attempts in doc/notes.rst.
+That run took 2719 s of wall time and 237.9 CPU-minutes of user time on 8 cores (`time .ci/run` with an empty HOME), with two segments runs of four threads each beside it for about two minutes: 1460 s for the spec rows, 1213 s for the faults, and about a minute for ramp_core. CI misses its aims of 30 minutes and 150 CPU-minutes; that is listed in signoff/pending, and the attempts in doc/notes.rst.
 
 ## Sign-off
 
