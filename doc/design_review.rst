@@ -75,7 +75,7 @@ The plan was reviewed before any circuit existed, by hand calculation against th
    * - C2
      - every corner with mismatch: the array alone reaches 0.77 LSB INL and the output path adds a bow of 0.2 to 0.27 LSB sigma.
      - high
-     - Units of 2 x 4 um (cell sigma 0.66 to 0.32 %), M3 and M5 doubled and out of triode, output mirror at 0.3 um. The output stage's bow keeps the row open (signoff/pending).
+     - Units of 2 x 4 um (cell sigma 0.66 to 0.32 %), M3 and M5 doubled and out of triode, output mirror at 0.3 um. The output stage's bow kept the row open until the output stage with a narrow current range (T1 to T3); the CI run of commit 8ae8fba gave 0.623 LSB worst.
      - inl and dnl rows, 30 samples at every corner, on the extracted core
    * - C3
      - tt and ss_cold, rising full-scale step: a one-sided tail near 30 ns, 62 ns to 0.5 LSB at ss_cold.
@@ -85,7 +85,7 @@ The plan was reviewed before any circuit existed, by hand calculation against th
    * - C4
      - ss_cold, wake: -2.3 LSB at 200 ns, then a 150 ns time constant.
      - medium
-     - The helpers' drain switches are wide transmission gates that conduct at ss_cold, and the VBP helper's gate switches are 16 um. The wake deck states that the code is not waiting in the register. On the extracted core the level-shift capacitor's charging tail keeps the row open at ss_cold and ff_hot (signoff/pending).
+     - The helpers' drain switches are wide transmission gates that conduct at ss_cold, and the VBP helper's gate switches are 16 um. The wake deck states that the code is not waiting in the register. On the extracted core the level-shift capacitor's charging tail kept the row open at ss_cold and ff_hot until the level-shift helper sink and the three VBPF reference units (row W1 below); the CI run of commit 8ae8fba gave 180 to 262 ns.
      - wake row at every corner
    * - C5
      - any machine whose kit is elsewhere: decks included the kit by an absolute path.
@@ -95,7 +95,7 @@ The plan was reviewed before any circuit existed, by hand calculation against th
    * - C6
      - CI on two cores: 242 CPU-minutes against a 120-minute limit.
      - high
-     - The segments bench costs one cold solve a run, and the whole-circuit decks restore trtol (20 in the ramp, which reads only settled codes). With the extracted core CI took 151.7 CPU-minutes against an aim of 150, listed in signoff/pending.
+     - The segments bench costs one cold solve a run, and the whole-circuit decks restore trtol (20 in the ramp, which reads only settled codes). With the extracted core CI took 151.7 CPU-minutes against an aim of 150, and 237.9 in the CI run of commit 8ae8fba, listed in signoff/pending.
      - the CPU time that .ci/run prints, given in README.md
    * - C7
      - a fresh machine: make test and make ramp needed pytest and matplotlib that only CI had installed.
