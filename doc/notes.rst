@@ -375,7 +375,7 @@ In the CI run of commit a4f7b90 (`.ci/run` on a clean clone, empty HOME, 8 cores
 
 The CI run of commit 763fb64, with nothing else on the machine, took 3024 s and 264 CPU-minutes: 1998 s for the spec rows, ending with the ramp at ss_cold (1395 s), and 997 s for the faults. Every figure equalled that of the run of a4f7b90. The power-down run at ss_cold took 840 s for its 400 ns; a rerun of the same deck from the CI run of ff04d69, with ngspice's statistics, showed 3145 time points, 744 of them rejected, and 22 Newton iterations a point, against 4.3 in the ramp. Its cause was not traced.
 
-In the CI run of commit 8ae8fba (2719 s, 237.9 CPU-minutes), the first with the power-down decks on abstol=1e-10, the run folders gave: the ramp 811 to 896 s at every corner (ss_cold 811 s, where the run of commit 65ffc39 was ended at its 30-minute limit), wake 246 to 266 s, sleep 32 to 55 s (660 s at ss_cold in the run above), step 155 to 171 s, and the model bench's three ramps 791 to 834 s. The spec rows took 1460 s and the faults 1213 s, so the longest single runs are now the four ramps and the model bench's ramps, each near 14 minutes of one thread.
+In the CI run of commit 8ae8fba (2719 s, 237.9 CPU-minutes), the first with the power-down decks on abstol=1e-10, the run folders gave: the ramp 811 to 896 s at every corner (ss_cold 811 s, where the run of commit 65ffc39 was ended at its 30-minute limit), wake 246 to 266 s, sleep 32 to 55 s (660 s at ss_cold in the run above), step 155 to 171 s, and the model bench's three ramps 791 to 834 s. The spec rows took 1460 s and the faults 1213 s, so the longest single runs are now the four ramps and the model bench's ramps, each near 14 minutes of one thread. The CI run of commit 45a27a6, with nothing else on the machine, gave the same figures in 2904 s and 253.1 CPU-minutes (spec rows 1525 s, faults 1338 s, the ramps 896 to 965 s).
 
 Output stage with a narrow current range
 ========================================

@@ -56,13 +56,13 @@ Figures from `.ci/run` (`make check`) on a clean clone of commit 8ae8fba, with a
 
 The logic, reset and flow rows simulate no corner; signoff files them under tt, and the flow times the routed logic at the kit's slow and fast Liberty corners itself. The stretch rows were missed: segment INL 0.5 LSB (6 of the 120 samples above it) and wake-up 150 ns. The project's own rows were met in the same run: the power-down current at ff_hot with VDDD at 1.08 V (1.48 uA), and the segment rows without mismatch with the supplies apart (INL 0.073 LSB and DNL 0.002 LSB at ff_hot with VDDD at 1.08 V; INL 0.095 LSB and DNL 0.002 LSB at ss_cold with VDDD at 1.32 V). signoff/ramp_core.toml signed off the drawn core in the same run with SIGNOFF PASS: DRC clean, LVS matched, 45,250 um2 drawn, and its planted layout fault caught by LVS. The three whole-circuit faults were caught: the level-shift bypass left out (stability row), the binary MSB line outside the reset (reset row) and the 1-unit line taken round the register (model row).
 
-The segment figures differ from those of the earlier run of commit 65ffc39 (0.47 to 0.52 LSB INL worst) because the devices added for power-down moved ngspice's mismatch draws of the devices after them in the netlist; with those devices kept but conducting nothing, the segment figures at ss_cold equalled the run's to four digits (doc/notes.rst, Mismatch draws after the power-down change).
+The segment figures differ from those of the earlier run of commit 65ffc39 (0.47 to 0.52 LSB INL worst) because the devices added for power-down moved ngspice's mismatch draws of the devices after them in the netlist; with those devices kept but conducting nothing, 16 samples at ss_cold rerun with `signoff sim` equalled the run's to four digits (doc/notes.rst, Mismatch draws after the power-down change).
 
 The active power of 0.876 mW at tt is the sum of three parts: 0.841 mW on VDDA and 0.0057 mW on VDDD from the whole-ramp transient (the latch drivers, the clock tree and the logic's line buffers), and 0.0288 mW for the decoder and register, which draw nothing in the cosimulation and are counted by OpenSTA on the routed netlist with the switching activity of the ramp's own stimulus, without wire parasitics (meas/logic_power.py).
 
 The segment rows use the nineteen cell currents into the held summing node and the output path's transfer at codes 0, 64, 128, 192 and 255, all from one DC sweep in one mismatch sample. In the same run the array alone reached 0.20 to 0.25 LSB INL worst of 30, and the output stage's bow at code 128 had a sigma of 0.12 to 0.14 LSB (`make linearity-budget`). The whole ramp is the complete circuit with its logic running in Icarus through ngspice's d_cosim, 13.5 us at 20 MS/s from 400 ns after power-down is released. The datasheet gives the same run's figures with their typical values, and the linearity of all 120 samples through the real-number model.
 
-That run took 2719 s of wall time and 237.9 CPU-minutes of user time on 8 cores (`time .ci/run` with an empty HOME), with two segments runs of four threads each beside it for about two minutes: 1460 s for the spec rows, 1213 s for the faults, and about a minute for ramp_core. CI misses its aims of 30 minutes and 150 CPU-minutes; that is listed in signoff/pending, and the attempts in doc/notes.rst.
+That run took 2719 s of wall time and 237.9 CPU-minutes of user time on 8 cores (`time .ci/run` with an empty HOME), with two segments runs of four threads each beside it for about two minutes: 1460 s for the spec rows, 1213 s for the faults, and about a minute for ramp_core. A second CI run, of commit 45a27a6, which changes only documents after 8ae8fba, gave the same figures in every row and sample (values.csv identical), SIGNOFF PASS for both configurations, in 2904 s and 253.1 CPU-minutes with nothing else on the machine. CI misses its aims of 30 minutes and 150 CPU-minutes; that is listed in signoff/pending, and the attempts in doc/notes.rst.
 
 ## Sign-off
 
