@@ -180,7 +180,6 @@ def test_probed_top_refuses_an_unknown_top(tmp_path):
         probed_top(tmp_path)
 
 
-
 def test_ramp_options_are_the_ramp_benchs_own():
     control = (ROOT / "benches" / "ramp.sp").read_text().split(".control", 1)[1]
     line = ramp_options(control)
@@ -195,6 +194,7 @@ def test_ramp_options_are_the_ramp_benchs_own():
 def test_ramp_options_refuses_none_or_two(control, found):
     with pytest.raises(BenchError, match=f"found {found}"):
         ramp_options(control)
+
 
 def pwl_levels(source, times):
     points = source.split("pwl(")[1].rstrip(")").split()
