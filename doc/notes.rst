@@ -375,7 +375,7 @@ In the CI run of commit a4f7b90 (`.ci/run` on a clean clone, empty HOME, 8 cores
 
 The CI run of commit 763fb64, with nothing else on the machine, took 3024 s and 264 CPU-minutes: 1998 s for the spec rows, ending with the ramp at ss_cold (1395 s), and 997 s for the faults. Every figure equalled that of the run of a4f7b90. The power-down run at ss_cold took 840 s for its 400 ns; a rerun of the same deck from the CI run of ff04d69, with ngspice's statistics, showed 3145 time points, 744 of them rejected, and 22 Newton iterations a point, against 4.3 in the ramp. Its cause was not traced.
 
-In the CI run of commit 8ae8fba (2719 s, 237.9 CPU-minutes), the first with the power-down decks on abstol=1e-10, the run folders gave: the ramp 811 to 896 s at every corner (ss_cold 811 s, where the run of commit 65ffc39 was ended at its 30-minute limit), wake 246 to 266 s, sleep 32 to 55 s (660 s at ss_cold in the run above), step 155 to 171 s, and the model bench's three ramps 791 to 834 s. The spec rows took 1460 s and the faults 1213 s, so the longest single runs are now the four ramps and the model bench's ramps, each near 14 minutes of one thread. The CI run of commit 45a27a6, with nothing else on the machine, gave the same figures in 2904 s and 253.1 CPU-minutes (spec rows 1525 s, faults 1338 s, the ramps 896 to 965 s).
+In the CI run of commit 8ae8fba (2719 s, 237.9 CPU-minutes), the first with the power-down decks on abstol=1e-10, the run folders gave: the ramp 811 to 896 s at every corner (ss_cold 811 s, where the run of commit 65ffc39 was ended at its 30-minute limit), wake 246 to 266 s, sleep 32 to 55 s (660 s at ss_cold in the run above), step 155 to 171 s, and the model bench's three ramps 791 to 834 s. The spec rows took 1460 s and the faults 1213 s, so the longest single runs are now the four ramps and the model bench's ramps, each near 14 minutes of one thread. The CI run of commit 45a27a6, with nothing else on the machine, gave the same figures in 2904 s and 253.1 CPU-minutes (spec rows 1525 s, faults 1338 s, the ramps 896 to 965 s). The CI run of commit d728e16 (a test file's spacing changed) gave them again in 3026 s and 260.4 CPU-minutes (spec rows 1556 s, faults 1423 s), with nothing else on the machine.
 
 Output stage with a narrow current range
 ========================================
@@ -410,7 +410,7 @@ Power-down start at ss_cold
 ---------------------------
 In the CI run of commit 65ffc39 the wake deck at ss_cold stopped with 'timestep too small' 18 fs into its transient, which starts from the power-down operating point, and the whole ramp at ss_cold, which also starts in power-down, had reached only code 64 (3.7 us of 13.5 us) when signoff's 30-minute limit ended it, while the ramps at the other corners took 829 to 878 s. Scratch copies of that tree with one change each, run with `signoff sim signoff/felspar_ramp.toml wake --corner ss_cold`, repeated the stop with the commit as it is and with the output stage and M5 of commit 452fcde, and ran to their end in about 380 s with a wake-up of 215 ns with the dump diode at 40 um, or with IOUT pulled to VDDA in power-down. With that pull-up the sleep deck at ss_cold then stopped 12 ps into its own transient instead. In the initial solution at ss_cold, IOUT and most nodes of the output stage and the follower are held only by off devices, IOUT at 0.92 V. Looser abstol and vntol let the same sleep deck run to its end with 0.0055 uA, but were not tried on the other decks. The wake and whole-ramp DNL rows stand in signoff/pending for ss_cold.
 
-Scratch runs on the tree that became commit db636a3, with the extracted core, found the cause. A 40 ns power-down deck that saved every node showed the solution moving by up to 2 nV from one time point to the next, alternating in sign, on VBP, the array's source nodes and the other lines near VDDA, and the VDDA branch current moving by up to 50 pA with it, through the decoupling at VDDA. In power-down that branch carries nanoamperes (67 nA at tt), so its tolerance is about 1 pA (abstol) plus 1e-4 of the current, and the noise alone failed it: the step shrank until it stopped or crawled, and which deck and corner did so changed with unrelated edits. Without rshunt the same 40 ns ran for over 10 minutes at tt without finishing; with abstol at 0.1 nA it finished in seconds at tt and ss_cold (76 time points), and at 10 pA it still crawled at tt. rshunt had only moved which cases crawled, and it set the levels of the nodes held by leakage (the wake-up at ss_cold was 216 ns with it and 181 ns without, on a scratch tree). The wake, sleep and ramp decks now take abstol=1e-10 and no rshunt.
+Scratch runs on the tree that became commit db636a3, with the extracted core, found the cause. A 40 ns power-down deck that saved every node showed the solution moving by up to 2 nV from one time point to the next, alternating in sign, on VBP, the array's source nodes and the other lines near VDDA, and the VDDA branch current moving by up to 50 pA with it, through the decoupling at VDDA. In power-down that branch carries nanoamperes (67 nA at tt), so its tolerance is about 1 pA (abstol) plus 1e-4 of the current, and the noise alone failed it: the step shrank until it stopped or crawled, and which deck and corner did so changed with unrelated edits. Without rshunt the same 40 ns ran for over 10 minutes at tt without finishing; with abstol at 0.1 nA it finished in seconds at tt and ss_cold (76 time points), and at 10 pA the run at tt had not finished after about 5 minutes, when it was ended. rshunt had only moved which cases crawled, and it set the levels of the nodes held by leakage (the wake-up at ss_cold was 216 ns with it and 181 ns without, on a scratch tree). The wake, sleep and ramp decks now take abstol=1e-10 and no rshunt.
 
 In the same change every line of the output stage that power-down left between off devices got a driver: IOUT, drain_in, the pedestal units' drain, the pedestal amplifier, bias_p, bias_pc and bias_pc_top go to VDDA, and drain_out, sense, tail, load_in, fold_out and load_out_low to VSS; in ramp_bias M3's gate GX goes to VSS, and X follows it through the shift. With drain_out and load_in at VDDA the sleep current at ff_hot was 1.94 uA (an operating point in power-down put 0.33 uA on load_in and 0.30 uA on drain_out, through the output cascode into OUT); with them low it was 1.35 uA, but fold_out and load_out_low were then left between off devices and the wake deck crawled again; with those two low as well it is 1.48 uA. The array's source and cascode nodes, the replica's source in ramp_bias and the midpoints of stacks of two off NMOS are still held by leakage alone.
 
