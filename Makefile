@@ -119,12 +119,13 @@ crossings: rtl layout python
 	signoff sim benches/crossings.toml segments buffer loop sleep step --corner $(CROSSINGS) --samples 0 \
 	    --out build/crossings > build/crossings.txt 2>&1; status=$$?; cat build/crossings.txt; exit $$status
 
-# the model's ramp for every mismatch sample of the segments bench, outside CI;
-# about 28 CPU-minutes at the four corners with 30 samples each
+# the model's ramp for every mismatch sample, built from that sample's segments,
+# buffer and output_path runs as the model bench builds it, outside CI; about a
+# CPU-minute a sample, so two CPU-hours at the four corners with 30 samples each
 MODEL_CORNERS ?= tt,ss_hot,ss_cold,ff_hot
 MODEL_SAMPLES ?= 30
 model-linearity: build/model/ramp_tb.vvp layout python
-	signoff sim $(CONFIG) segments --corner $(MODEL_CORNERS) --samples $(MODEL_SAMPLES) -j 2 \
+	signoff sim $(CONFIG) segments buffer output_path --corner $(MODEL_CORNERS) --samples $(MODEL_SAMPLES) -j 2 \
 	    --out build/model-linearity > build/model-linearity.txt 2>&1; status=$$?; \
 	    cat build/model-linearity.txt; exit $$status
 	$(PYTHON) -m model.linearity build/model-linearity --vvp build/model/ramp_tb.vvp \

@@ -1,20 +1,20 @@
-"""Model bench: the real-number model's INL against a whole transistor ramp of the same sample."""
+"""Model bench: the real-number model, built from the block benches, against a whole transistor ramp of the same sample."""
 
 import argparse
 import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
 from meas import CODES, MeasurementError
 from meas.linearity import inl_dnl, read_ramp
+from meas.solution import check_log
 from meas.waveform import falling_edges, ramp_from_waveform, read_wrdata
-
-UNARY = 15
-BINARY = 4
+from model.params import MICRO, parameters, read_blocks, same_draw, summed_currents, write
 
 # ramp timing of benches/ramp.sp: code k is applied at 450 ns + 50 ns k and
 # reaches the switches on the falling clock edge 50 ns later
@@ -22,31 +22,19 @@ PERIOD = 50e-9
 FIRST_CODE = 450e-9
 FIRST_EDGE_AFTER = 490e-9
 READ_BEFORE = 1e-9
-EDGE = 0.1e-9
 PD_RELEASE = 100e-9
-
-# the ramp and the static holds run as two ngspice processes side by side,
-# from one netlist, so they hold one mismatch sample; their OUT at code 0,
-# before the first code edge, must agree to SAME_SAMPLE_V
+EDGE = 0.1e-9
 RAMP_STOP = FIRST_CODE + CODES * PERIOD + PERIOD + 5e-9
-SAME_SAMPLE_V = 1e-6
 
-# static holds, each read 1 ns before the edge that ends it, as the ramp's
-# codes are. a staircase of 16-unit steps and one unread hold of the last code
-# lead in; the holds then step down, so that no hold follows a full-scale
-# step: its tail (about 125 ns at tt) would still leave 0.9 nA at IOUT after
-# 700 ns, where a 16-unit step leaves 0.8 nA (0.004 LSB) after 400 ns
-HOLD = 400e-9
-PATH_CODES = [16 * k for k in range(UNARY + 1)] + [CODES - 1]
-BINARY_CODES = [1 << bit for bit in range(BINARY)]
-HOLD_CODES = PATH_CODES[:0:-1] + BINARY_CODES[::-1] + [0]
-STAIRCASE = PATH_CODES[1:-1]
-HOLD_START = FIRST_CODE + (len(STAIRCASE) + 1) * PERIOD
+# block benches, run one after another beside the ramp
+BLOCKS = ("segments", "buffer", "output_path")
 
-# summing-node impedance at 10 MHz, worst over code, from the buffer bench in
-# the CI run of commit 445ff66 (.ci/run, extracted core); the model uses it
-# only for its summing-node level
-ZIN_OHM = {"tt": 10.3, "ss_hot": 14.8, "ss_cold": 8.7, "ff_hot": 14.4}
+# the ramp's code 0, read 1 ns before code 1 reaches the pins, against the
+# block benches' static code 0. one sample's wake-up tail leaves under 0.1 LSB
+# there, while two samples differ by tens of LSB in IOUT and OUT alike. a later
+# reading would let a line that skips the register show as another sample
+SAME_SAMPLE_AT = FIRST_CODE + PERIOD - READ_BEFORE
+SAME_SAMPLE_LSB = 0.5
 
 VECTORS = ["v(OUT)", "v(CLK)", "v.xdut.viout#branch", "v(xdut.SUM)", "v(xdut.SW18)", "v(PD)"]
 TOP = "felspar_ramp_probed"
@@ -59,7 +47,7 @@ class BenchError(RuntimeError):
 # decks
 
 def replace_once(text, pattern, replacement, where):
-    result, count = re.subn(pattern, replacement, text, flags=re.MULTILINE)
+    result, count = re.subn(pattern, lambda match: replacement, text, flags=re.MULTILINE)
     if count != 1:
         raise BenchError(f"{where}: expected one match of {pattern!r}, found {count}")
     return result
@@ -89,10 +77,28 @@ def probed_top(root):
     return text[:core.start()] + line + text[core.end():]
 
 
-def expand(text, root):
+def inline(text, root, depth=0):
+    """The deck text with the project's own includes pasted in and $ROOT and $PDK_ROOT set."""
     if "PDK_ROOT" not in os.environ:
         raise BenchError("PDK_ROOT is not set")
+    if depth > 4:
+        raise BenchError("includes nest more than four deep")
+
+    def paste(match):
+        path = Path(match.group(1).replace("$ROOT", str(root)))
+        return inline(path.read_text(), root, depth + 1).rstrip("\n")
+
+    text = re.sub(r"^\.include (\$ROOT/benches/\S+)$", paste, text, flags=re.MULTILINE)
     return text.replace("$PDK_ROOT", os.environ["PDK_ROOT"]).replace("$ROOT", str(root))
+
+
+def split_deck(text, where):
+    """Title, body and control section of a deck."""
+    title, rest = text.split("\n", 1)
+    parts = rest.split(".control", 1)
+    if len(parts) != 2:
+        raise BenchError(f"{where}: no .control section")
+    return title, parts[0], parts[1]
 
 
 def ramp_sequence():
@@ -100,212 +106,165 @@ def ramp_sequence():
     return [(FIRST_CODE + code * PERIOD, code) for code in range(CODES)]
 
 
-def hold_sequence(hold):
-    """(time, code) of the staircase, the unread lead-in hold and the holds."""
-    steps = [(FIRST_CODE + index * PERIOD, code) for index, code in enumerate([0] + STAIRCASE)]
-    steps.append((HOLD_START, HOLD_CODES[0]))
-    steps += [(HOLD_START + (index + 1) * hold, code) for index, code in enumerate(HOLD_CODES)]
-    return steps
-
-
-def hold_stop(hold):
-    # past the clock edge that ends the last hold
-    return HOLD_START + (len(HOLD_CODES) + 1) * hold + PERIOD + 5e-9
-
-
 def code_source(bit, steps):
     points = ["0 0"]
     level = 0
-    for time, code in steps:
+    for moment, code in steps:
         new = (code >> bit) & 1
         if new != level:
-            points.append(f"{time * 1e9:.4f}n {{{level}*vddd}}")
-            points.append(f"{(time + EDGE) * 1e9:.4f}n {{{new}*vddd}}")
+            points.append(f"{moment * 1e9:.4f}n {{{level}*vddd}}")
+            points.append(f"{(moment + EDGE) * 1e9:.4f}n {{{new}*vddd}}")
             level = new
     return f"vcode{bit} code{bit}_source 0 pwl({' '.join(points)})"
 
 
-def write_deck(run_dir, root, header, netlist, name, steps, stop):
-    """Write the top and the deck NAME.sp into the run folder and return the deck's path."""
-    top = run_dir / "felspar_ramp_probed.sp"
+def ramp_deck(run_dir, root, header, netlist):
+    """The ramp bench on the probed top, its circuit placed ahead of every bench-side kit cell."""
+    top = run_dir / f"{TOP}.sp"
     top.write_text(probed_top(root))
 
-    whole = expand((root / "benches" / "whole_circuit.inc").read_text(), root)
-    whole = replace_once(whole, r"^\.include \S*/spice/felspar_ramp\.sp$",
-                         f".include {top}", "benches/whole_circuit.inc")
-
-    # the stimulus of the ramp bench, with its code pulses replaced by the steps
-    ramp = expand((root / "benches" / "ramp.sp").read_text(), root)
-    parts = ramp.split("\n", 1)[1].split(".control", 1)
-    if len(parts) != 2:
-        raise BenchError("benches/ramp.sp: no .control section")
-    body, control = parts
+    _, body, control = split_deck((root / "benches" / "ramp.sp").read_text(), "benches/ramp.sp")
     options = ramp_options(control)
-    body = replace_once(body, r"^\.include \S*/benches/whole_circuit\.inc$",
-                        whole.replace("\\", "\\\\"), "benches/ramp.sp")
-    for bit in range(8):
-        body = replace_once(body, rf"^vcode{bit} .*$", code_source(bit, steps), "benches/ramp.sp")
-    body = replace_once(body, r"^(xdut .*) felspar_ramp$", rf"\1 {TOP}", "benches/ramp.sp")
 
-    deck = run_dir / f"{name}.sp"
+    # ngspice draws mismatch in netlist order, and the ramp bench drives its
+    # clock, reset and code pins through kit cells placed ahead of xdut
+    dut = re.findall(r"^xdut .* felspar_ramp$", body, flags=re.MULTILINE)
+    if len(dut) != 1:
+        raise BenchError(f"benches/ramp.sp: expected one xdut line, found {len(dut)}")
+    body = replace_once(body, r"^xdut .* felspar_ramp\n", "", "benches/ramp.sp")
+
+    # the ramp bench's pulses take the pins back to code 0 at 13.25 us, so the
+    # register moves all nineteen lines 24 ns before code 255 is read; the
+    # model's testbench holds code 255, and so does this deck
+    for bit in range(8):
+        body = replace_once(body, rf"^vcode{bit} .*$", code_source(bit, ramp_sequence()), "benches/ramp.sp")
+    dut_line = dut[0][:-len("felspar_ramp")] + TOP
+    body = inline(body, root)
+    body = replace_once(body, r"^\.include \S*/spice/felspar_ramp\.sp$",
+                        f".include {top}\n{dut_line}", "benches/whole_circuit.inc")
+
+    deck = run_dir / "ramp.sp"
     deck.write_text(
-        f"model {name}: the whole circuit through the codes of the model bench\n"
+        "model ramp: the whole circuit through every code, as the ramp bench drives it up to code 255\n"
         f".include {header}\n"
         f".include {netlist}\n"
         f"{body}\n"
         ".control\n"
         "set num_threads=1\n"
-        "* the ramp bench's own, whose codes are read where they have settled\n"
         f"{options}\n"
         f"save {' '.join(VECTORS)}\n"
         f"shell cp {root}/build/rtl/ramp_logic.vvp .\n"
-        f"tran 1n {stop * 1e9:.0f}n 0 5n\n"
-        f"wrdata {name}.txt {' '.join(VECTORS)}\n"
+        f"tran 1n {RAMP_STOP * 1e9:.0f}n 0 5n\n"
+        f"wrdata ramp.txt {' '.join(VECTORS)}\n"
         ".endc\n"
         ".end\n")
     return deck
 
 
+def block_deck(run_dir, root, header, netlist, name):
+    """A block bench as signoff would run it, with the sample's header and netlist."""
+    text = inline((root / "benches" / f"{name}.sp").read_text(), root)
+    title, rest = text.split("\n", 1)
+    deck = run_dir / f"{name}.sp"
+    deck.write_text(f"model {title}\n.include {header}\n.include {netlist}\n{rest}")
+    return deck
+
+
+# ngspice
+
+def check_ngspice(text, where):
+    for pattern in ("timestep too small", "simulation(s) aborted", "Error", "error:"):
+        if pattern in text:
+            raise BenchError(f"{where} holds {pattern!r}")
+
+
+def ngspice(deck):
+    handle = open(deck.with_suffix(".log"), "w")
+    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent,
+                               stdout=handle, stderr=subprocess.STDOUT)
+    return process, handle
+
+
+def finish(deck, process, handle):
+    code = process.wait()
+    handle.close()
+    log = deck.with_suffix(".log")
+    if code != 0:
+        raise BenchError(f"ngspice exited with {code}, see {log.name}")
+    check_ngspice(log.read_text(errors="replace"), log.name)
+    return log
+
+
+def run_blocks(decks, times):
+    """Each block deck in turn, its log checked for failed operating points."""
+    for deck in decks:
+        start = time.monotonic()
+        log = finish(deck, *ngspice(deck))
+        check_log(log)
+        times[deck.stem] = time.monotonic() - start
+
+
 def run(command, run_dir, log):
     with open(run_dir / log, "w") as handle:
         result = subprocess.run(command, cwd=run_dir, stdout=handle, stderr=subprocess.STDOUT)
-    text = (run_dir / log).read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"{command[0]} exited with {result.returncode}, see {log}")
-    return text
-
-
-def run_side_by_side(decks, run_dir):
-    """Run each deck in its own ngspice process at once; return their logs."""
-    handles, processes = [], []
-    for deck in decks:
-        handle = open(run_dir / f"{deck.stem}.log", "w")
-        handles.append(handle)
-        processes.append(subprocess.Popen(["ngspice", "-b", deck.name], cwd=run_dir,
-                                          stdout=handle, stderr=subprocess.STDOUT))
-    codes = [process.wait() for process in processes]
-    for handle in handles:
-        handle.close()
-    for deck, code in zip(decks, codes):
-        if code != 0:
-            raise BenchError(f"ngspice exited with {code}, see {deck.stem}.log")
-    return [(run_dir / f"{deck.stem}.log").read_text(errors="replace") for deck in decks]
-
-
-def read_run(run_dir, name, stop):
-    t, vectors = read_wrdata(run_dir / f"{name}.txt", len(VECTORS))
-    if t[-1] < stop * (1 - 1e-6):
-        raise BenchError(f"the {name} transient stopped at {t[-1] * 1e9:.1f} ns")
-    return t, vectors
-
-
-def check_ngspice(text):
-    for pattern in ("timestep too small", "simulation(s) aborted", "Error", "error:"):
-        if pattern in text:
-            raise BenchError(f"ngspice log holds {pattern!r}")
 
 
 # readings
 
-def crossing(t, signal, level, after, rising=None):
-    """First time after 'after' at which signal crosses level, interpolated."""
+def crossing(t, signal, level, after, before=None, rising=None):
+    """First time after 'after' (and before 'before') at which signal crosses level, interpolated."""
     above = signal > level
     change = above[1:] != above[:-1]
     if rising is not None:
         change &= above[1:] == rising
     index = np.nonzero(change & (t[1:] > after))[0]
-    if not index.size:
-        raise MeasurementError(f"no crossing of {level:.4g} after {after * 1e9:.1f} ns")
-    i = index[0]
-    return t[i] + (level - signal[i]) * (t[i + 1] - t[i]) / (signal[i + 1] - signal[i])
+    if index.size:
+        i = index[0]
+        found = t[i] + (level - signal[i]) * (t[i + 1] - t[i]) / (signal[i + 1] - signal[i])
+        if before is None or found < before:
+            return found
+    limit = f" before {before * 1e9:.1f} ns" if before is not None else ""
+    raise MeasurementError(f"no crossing of {level:.4g} after {after * 1e9:.1f} ns{limit}")
 
 
-def edge_near(edges, time, tolerance=5e-9):
-    nearest = edges[np.argmin(np.abs(edges - time))] if edges.size else np.nan
-    if not abs(nearest - time) < tolerance:
-        raise MeasurementError(f"no falling clock edge near {time * 1e9:.1f} ns")
+def edge_near(edges, moment, tolerance=5e-9):
+    nearest = edges[np.argmin(np.abs(edges - moment))] if edges.size else np.nan
+    if not abs(nearest - moment) < tolerance:
+        raise MeasurementError(f"no falling clock edge near {moment * 1e9:.1f} ns")
     return nearest
 
 
-def read_holds(t, clk, vectors, threshold, hold=HOLD):
-    """Each vector at the end of each hold, a row per hold code."""
-    edges = falling_edges(t, clk, threshold)
-    ends = [edge_near(edges, HOLD_START + (index + 2) * hold + PERIOD) - READ_BEFORE
-            for index in range(len(HOLD_CODES))]
-    return np.array([[np.interp(end, t, vector) for vector in vectors] for end in ends])
+def code_edge(edges, code):
+    """The falling clock edge that brings code to the switches."""
+    return edge_near(edges, FIRST_CODE + (code + 1) * PERIOD)
 
 
-def parameters(holds, levels):
-    """Static parameters of the model from the hold readings.
+def edge_dynamics(t, out, clk, switch, threshold, values):
+    """Driver delay and output time constant, in ns, from the ramp run.
 
-    holds maps each code of HOLD_CODES to its IOUT current (A), levels each
-    path code to OUT (V). Currents come back in uA.
-    """
-    missing = [code for code in HOLD_CODES if code not in holds]
-    if missing:
-        raise MeasurementError(f"no hold of codes {missing}")
-    current = {code: holds[code] * 1e6 for code in HOLD_CODES}
-    if not all(np.isfinite(value) for value in current.values()):
-        raise MeasurementError("non-finite hold current")
-
-    values = {"offset_ua": current[0]}
-    for k in range(UNARY):
-        values[f"seg{k}_ua"] = current[16 * (k + 1)] - current[16 * k]
-    for bit, code in enumerate(BINARY_CODES):
-        values[f"seg{UNARY + bit}_ua"] = current[code] - current[0]
-
-    iout = np.array([current[code] for code in PATH_CODES])
-    out = np.array([levels[code] for code in PATH_CODES])
-    if not (np.all(np.diff(iout) > 0) and np.all(np.diff(out) > 0)):
-        raise MeasurementError("IOUT and OUT must both rise over the path codes")
-    values["path_points"] = len(PATH_CODES)
-    for index, sink in enumerate(iout):
-        values[f"path_iout{index}_ua"] = sink
-    for index, level in enumerate(out):
-        values[f"path_out{index}_v"] = level
-    return values
-
-
-def write_parameters(path, values, notes):
-    with open(path, "w") as handle:
-        for note in notes:
-            handle.write(f"# {note}\n")
-        for name, value in values.items():
-            text = str(value) if isinstance(value, int) else f"{value:.9g}"
-            handle.write(f"{name} {text}\n")
-
-
-def compare(ramp_codes, ramp_values, model_codes, model_values):
-    """INL of both ramps and their worst difference code by code."""
-    ramp_inl, _ = inl_dnl(ramp_codes, ramp_values)
-    model_inl, _ = inl_dnl(model_codes, model_values)
-    difference = model_inl - ramp_inl
-    code = int(np.argmax(np.abs(difference)))
-    return {
-        "error_lsb": abs(float(difference[code])),
-        "error_code": code,
-        "ramp_inl_lsb": float(np.max(np.abs(ramp_inl))),
-        "model_inl_lsb": float(np.max(np.abs(model_inl))),
-    }
-
-
-def edge_dynamics(t, out, clk, switch, threshold, steps, hold=HOLD):
-    """Driver delay and output time constant, in ns, from the holds run.
-
-    steps holds OUT at the end of the first two holds, whose change moves
-    the switch of the 8-unit cell.
+    The driver delay is the median over the codes that steer the 8-unit cell
+    in, where its switch gate falls. The time constant is the median over the
+    even-to-odd codes, where only the 1-unit cell moves, of the time from
+    the edge plus that delay until OUT has covered 1 - 1/e of its step.
     """
     vddd = float(np.max(clk))
+    edges = falling_edges(t, clk, threshold)
 
-    # the fall from the first hold into the second
-    edge = edge_near(falling_edges(t, clk, threshold), HOLD_START + 2 * hold + PERIOD)
-    switched = crossing(t, switch, 0.5 * vddd, edge - 1e-9)
-    start, final = steps
-    settled = crossing(t, out, final + (start - final) / np.e, switched)
-    return {
-        "driver_ns": (switched - edge) * 1e9,
-        "tau_ns": (settled - switched) * 1e9,
-    }
+    delays = []
+    for code in range(8, CODES, 16):
+        edge = code_edge(edges, code)
+        delays.append(crossing(t, switch, 0.5 * vddd, edge - 1e-9, edge + PERIOD / 2, rising=False) - edge)
+    driver = float(np.median(delays))
+
+    spans = []
+    for code in range(1, CODES, 2):
+        edge = code_edge(edges, code)
+        start, final = values[code - 1], values[code]
+        level = final + (start - final) / np.e
+        spans.append(crossing(t, out, level, edge + driver, edge + PERIOD - READ_BEFORE) - edge - driver)
+    return {"driver_ns": driver * 1e9, "tau_ns": float(np.median(spans)) * 1e9}
 
 
 def wake_dynamics(t, out, pd, vddd, out_code0):
@@ -324,21 +283,36 @@ def wake_dynamics(t, out, pd, vddd, out_code0):
     return {"wake_ns": (high - low) / np.log(9) * 1e9}
 
 
-def same_sample(ramp_run, hold_run):
-    """OUT of both runs just before the first code edge, which must agree."""
-    at = FIRST_CODE - READ_BEFORE
-    levels = [float(np.interp(at, t, vectors[0])) for t, vectors in (ramp_run, hold_run)]
-    if not abs(levels[0] - levels[1]) <= SAME_SAMPLE_V:
-        raise BenchError(f"OUT at {at * 1e9:.0f} ns differs between the ramp and the holds runs "
-                         f"({levels[0]:.9f} V, {levels[1]:.9f} V): not one mismatch sample")
-    return levels
+def same_sample(blocks, iout_code0, out_code0):
+    """IOUT and OUT at code 0 of the ramp less those of the block benches, in LSB of each."""
+    _, lsb = summed_currents(blocks)
+    iout = (iout_code0 - blocks.offset) / lsb
+    out_lsb = (blocks.path_out[-1] - blocks.path_out[0]) / (blocks.path_iout[-1] - blocks.path_iout[0]) * lsb
+    out = (out_code0 - blocks.path_out[0]) / out_lsb
+    if not (abs(iout) <= SAME_SAMPLE_LSB and abs(out) <= SAME_SAMPLE_LSB):
+        raise BenchError(
+            f"code 0 differs between the ramp and the block benches by {iout:.3f} LSB at IOUT "
+            f"({iout_code0 * MICRO:.6f} uA, {blocks.offset * MICRO:.6f} uA) and {out:.3f} LSB at OUT "
+            f"({out_code0:.6f} V, {blocks.path_out[0]:.6f} V): not one mismatch sample")
+    return iout, out
+
+
+def compare(ramp_codes, ramp_values, model_codes, model_values):
+    """INL of both ramps and their worst difference code by code."""
+    ramp_inl, _ = inl_dnl(ramp_codes, ramp_values)
+    model_inl, _ = inl_dnl(model_codes, model_values)
+    difference = model_inl - ramp_inl
+    code = int(np.argmax(np.abs(difference)))
+    return {
+        "error_lsb": abs(float(difference[code])),
+        "error_code": code,
+        "ramp_inl_lsb": float(np.max(np.abs(ramp_inl))),
+        "model_inl_lsb": float(np.max(np.abs(model_inl))),
+    }
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m model.bench")
-    parser.add_argument("--hold", type=float, default=HOLD * 1e9, help="hold of each static code (ns)")
-    args = parser.parse_args(argv)
-    hold = args.hold * 1e-9
+    argparse.ArgumentParser(prog="python3 -m model.bench").parse_args(argv)
 
     root = Path.cwd()
     try:
@@ -350,21 +324,25 @@ def main(argv=None):
         print(f"model.bench: {missing} is not set", file=sys.stderr)
         return 1
 
+    times = {}
+    ramp = None
     try:
-        if corner not in ZIN_OHM:
-            raise BenchError(f"no buffer impedance known for corner {corner}")
+        # the ramp, and the block benches one after another beside it
+        start = time.monotonic()
+        decks = [block_deck(run_dir, root, header, netlist, name) for name in BLOCKS]
+        ramp_file = ramp_deck(run_dir, root, header, netlist)
+        ramp = ngspice(ramp_file)
+        run_blocks(decks, times)
+        blocks = read_blocks(run_dir, run_dir, run_dir)
+        same_draw(blocks)
+        finish(ramp_file, *ramp)
+        ramp = None
+        times["ramp"] = time.monotonic() - start
 
-        # transistors: the ramp and the holds side by side
-        decks = [write_deck(run_dir, root, header, netlist, "ramp", ramp_sequence(), RAMP_STOP),
-                 write_deck(run_dir, root, header, netlist, "holds", hold_sequence(hold),
-                            hold_stop(hold))]
-        for text in run_side_by_side(decks, run_dir):
-            check_ngspice(text)
-        ramp_run = read_run(run_dir, "ramp", RAMP_STOP)
-        hold_run = read_run(run_dir, "holds", hold_stop(hold))
-        code0 = same_sample(ramp_run, hold_run)
-
-        t, (out, clk, iout, summing, switch, pd) = ramp_run
+        t, vectors = read_wrdata(run_dir / "ramp.txt", len(VECTORS))
+        if t[-1] < RAMP_STOP * (1 - 1e-6):
+            raise BenchError(f"the ramp transient stopped at {t[-1] * 1e9:.1f} ns")
+        out, clk, iout, summing, switch, pd = vectors
         threshold = 0.5 * (clk.min() + clk.max())
         ramp_codes, ramp_values = ramp_from_waveform(t, out, clk, threshold, FIRST_EDGE_AFTER,
                                                      read_before=READ_BEFORE)
@@ -372,26 +350,21 @@ def main(argv=None):
             raise BenchError(f"the ramp run gave {len(ramp_codes)} codes")
         np.savetxt(run_dir / "ramp_codes.txt", np.column_stack((ramp_codes, ramp_values)),
                    fmt=["%d", "%.12e"], header="code out_v")
-        wake = wake_dynamics(t, out, pd, float(np.max(clk)), ramp_values[0])
 
-        t, (out, clk, iout, summing, switch, pd) = hold_run
-        readings = read_holds(t, clk, [iout, out, summing], threshold, hold)
-        holds = dict(zip(HOLD_CODES, readings))
-        np.savetxt(run_dir / "holds_read.txt", np.column_stack((HOLD_CODES, readings)),
-                   fmt=["%d", "%.12e", "%.12e", "%.12e"], header="code iout_a out_v sum_v")
+        # one mismatch sample in every run
+        sample = same_sample(blocks, float(np.interp(SAME_SAMPLE_AT, t, iout)),
+                             float(np.interp(SAME_SAMPLE_AT, t, out)))
 
         # parameters
-        values = parameters({code: row[0] for code, row in holds.items()},
-                            {code: row[1] for code, row in holds.items()})
-        values["zin_ohm"] = ZIN_OHM[corner]
-        values["sum_v"] = holds[0][2]
-        values.update(edge_dynamics(t, out, clk, switch, threshold, readings[:2, 1], hold))
-        values.update(wake)
-        write_parameters(run_dir / "params.txt", values, [
-            f"static holds and edges of the transistor runs at {corner} ({run_dir.name})",
-            "zin_ohm from the buffer bench at the same corner, CI run of commit 445ff66"])
+        dynamics = edge_dynamics(t, out, clk, switch, threshold, ramp_values)
+        dynamics.update(wake_dynamics(t, out, pd, float(np.max(clk)), ramp_values[0]))
+        values = parameters(blocks, dynamics)
+        write(run_dir / "params.txt", values,
+              f"the segments, buffer and output_path benches at {corner} in {run_dir.name}, "
+              "dynamics from its ramp")
 
         # model
+        start = time.monotonic()
         run(["iverilog", "-g2012", "-o", "ramp_tb.vvp", str(root / "rtl" / "ramp_logic.sv"),
              str(root / "model" / "felspar_ramp_model.sv"), str(root / "model" / "ramp_tb.sv")],
             run_dir, "iverilog.log")
@@ -399,14 +372,21 @@ def main(argv=None):
             run_dir, "vvp.log")
         model_codes, model_values = read_ramp(run_dir / "model_ramp.txt")
         figures = compare(ramp_codes, ramp_values, model_codes, model_values)
+        times["model"] = time.monotonic() - start
     except (BenchError, MeasurementError, OSError) as error:
         print(f"model.bench: {error}", file=sys.stderr)
         return 1
+    finally:
+        if ramp is not None:
+            ramp[0].kill()
+            ramp[0].wait()
+            ramp[1].close()
 
-    print(f"OUT at code 0 before its first edge: {code0[0]:.9f} V in the ramp run, "
-          f"{code0[1]:.9f} V in the holds run")
+    print(f"code 0 of the ramp less the block benches': {sample[0]:+.4f} LSB at IOUT, "
+          f"{sample[1]:+.4f} LSB at OUT")
     for name in ("tau_ns", "driver_ns", "wake_ns"):
         print(f"model parameter {name} {values[name]:.4g}")
+    print("wall time in s: " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in times.items()))
     print(f"worst difference at code {figures['error_code']}")
     for name in ("error_lsb", "ramp_inl_lsb", "model_inl_lsb"):
         print(f"{name} = {figures[name]:.6g}")

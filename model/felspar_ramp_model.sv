@@ -8,20 +8,20 @@ module felspar_ramp_model (
 );
 
     localparam int SEGMENTS = 19;
-    localparam int MAX_POINTS = 32;
+    localparam int MAX_POINTS = 48;
     localparam real STEP_NS = 0.1;
 
     // parameters, in the units of their names
     real offset_ua;                     // segments: IOUT at code 0
     real seg_ua [SEGMENTS];             // segments: seg0..seg14 unary, seg15..seg18 binary
-    int  path_points;                   // segments: output path points
-    real path_iout_ua [MAX_POINTS];     // segments: IOUT at each point, ascending
-    real path_out_v [MAX_POINTS];       // segments: OUT at each point
+    int  path_points;                   // output path: points
+    real path_iout_ua [MAX_POINTS];     // output path: summed cell current at each point, ascending
+    real path_out_v [MAX_POINTS];       // output path: OUT at each point
     real zin_ohm;                       // buffer: summing-node impedance
-    real sum_v;                         // buffer: summing-node level at code 0
-    real tau_ns;                        // step: output settling time constant
-    real driver_ns;                     // step: clk falling edge to the switches
-    real wake_ns;                       // wake: recovery after pd falls
+    real sum_v;                         // output path: summing-node level at code 0
+    real tau_ns;                        // ramp: output settling time constant
+    real driver_ns;                     // ramp: clk falling edge to the switches
+    real wake_ns;                       // ramp: recovery after pd falls
 
     // typical values
     // tt without mismatch on the extracted core, commit a070e22: the segments

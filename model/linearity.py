@@ -1,4 +1,4 @@
-"""Worst INL and DNL of the model's ramp for every mismatch sample of a segments run."""
+"""Worst INL and DNL of the model's ramp for every mismatch sample of a block bench run."""
 
 import argparse
 import os
@@ -10,26 +10,27 @@ from collections import defaultdict
 import numpy as np
 
 from meas import CODES, MeasurementError
-from meas.linearity import (inl_dnl, read_path, read_ramp, read_segments, through_path,
-                            transfer_from_segments, worst)
+from meas.linearity import inl_dnl, read_path, read_ramp, read_segments, through_path, transfer_from_segments, worst
 from meas.solution import check_log
-from model.params import parameters, write
+from model.params import TYPICAL_DYNAMICS, parameters, read_blocks, write
 
+BENCHES = ("segments", "buffer", "output_path")
 SAMPLE = re.compile(r"^(?P<corner>.+)_sample_(?P<sample>\d+)$")
 
 
 def sample_folders(run):
-    """Segments run folders of the mismatch samples, by corner and sample number."""
-    base = os.path.join(run, "spec", "segments")
-    if not os.path.isdir(base):
-        raise MeasurementError(f"{base}: no segments runs")
-    found = defaultdict(dict)
-    for name in sorted(os.listdir(base)):
-        match = SAMPLE.match(name)
-        if match:
-            found[match["corner"]][int(match["sample"])] = os.path.join(base, name)
+    """{corner: {sample: {bench: folder}}} of the mismatch samples that every bench ran."""
+    found = defaultdict(lambda: defaultdict(dict))
+    for bench in BENCHES:
+        base = os.path.join(run, "spec", bench)
+        if not os.path.isdir(base):
+            raise MeasurementError(f"{base}: no {bench} runs")
+        for name in sorted(os.listdir(base)):
+            match = SAMPLE.match(name)
+            if match:
+                found[match["corner"]][int(match["sample"])][bench] = os.path.join(base, name)
     if not found:
-        raise MeasurementError(f"{base}: no mismatch samples")
+        raise MeasurementError(f"{run}: no mismatch samples")
     return found
 
 
@@ -40,10 +41,13 @@ def segment_figures(folder):
     return worst(*inl_dnl(np.arange(CODES), through_path(values, level)))
 
 
-def model_figures(folder, vvp, work, name):
+def model_figures(folders, vvp, work, name):
+    for bench in BENCHES:
+        check_log(os.path.join(folders[bench], "run.log"))
     params = os.path.join(work, f"{name}.params.txt")
     ramp = os.path.join(work, f"{name}.ramp.txt")
-    write(params, parameters(folder), folder)
+    blocks = read_blocks(folders["segments"], folders["buffer"], folders["output_path"])
+    write(params, parameters(blocks, TYPICAL_DYNAMICS), ", ".join(folders[bench] for bench in BENCHES))
     result = subprocess.run(["vvp", "-n", vvp, f"+params={params}", f"+out={ramp}"],
                             capture_output=True, text=True)
     if result.returncode != 0:
@@ -53,7 +57,7 @@ def model_figures(folder, vvp, work, name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.linearity")
-    parser.add_argument("run", help="output folder of signoff sim on the segments bench")
+    parser.add_argument("run", help="output folder of signoff sim on the segments, buffer and output_path benches")
     parser.add_argument("--vvp", required=True, help="compiled model/ramp_tb.sv")
     parser.add_argument("--table", required=True, help="table to write")
     parser.add_argument("--name", help="the run's name for the table's first line (default: its folder)")
@@ -69,14 +73,17 @@ def main(argv=None):
         print(f"model.linearity: {error}", file=sys.stderr)
         return 1
 
-    for corner, samples in corners.items():
+    for corner, samples in sorted(corners.items()):
         model = []
         bench = []
-        for sample, folder in sorted(samples.items()):
+        for sample, folders in sorted(samples.items()):
+            absent = [name for name in BENCHES if name not in folders]
+            if absent:
+                failed.append(f"{corner} sample {sample}: no {', '.join(absent)} run")
+                continue
             try:
-                check_log(os.path.join(folder, "run.log"))
-                figures = model_figures(folder, args.vvp, work, f"{corner}_sample_{sample}")
-                reference = segment_figures(folder)
+                figures = model_figures(folders, args.vvp, work, f"{corner}_sample_{sample}")
+                reference = segment_figures(folders["segments"])
             except (MeasurementError, OSError) as error:
                 failed.append(f"{corner} sample {sample}: {error}")
                 continue
@@ -100,8 +107,9 @@ def main(argv=None):
     widths = [max(len(str(row[column])) for row in [header] + rows) for column in range(len(header))]
     with open(args.table, "w") as handle:
         handle.write(f"# written by model/linearity.py from {args.name or args.run}\n")
-        handle.write("# worst of the samples in LSB, with the sample that gives it; segments\n")
-        handle.write("# figures are the bench's own, through the polynomial path\n")
+        handle.write("# worst of the samples in LSB, with the sample that gives it; the model is\n")
+        handle.write("# built from the segments, buffer and output_path benches of each sample,\n")
+        handle.write("# and the segments figures are the bench's own, through the polynomial path\n")
         for row in [header] + rows:
             handle.write("  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() + "\n")
         for line in failed:

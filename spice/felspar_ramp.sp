@@ -1,5 +1,12 @@
 .subckt felspar_ramp VDDA VDDD VSS IREF PD RST_N CLK CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 OUT
 
+* analog path; the local loops are closed here
+* placed ahead of every kit cell, since ngspice draws mismatch in netlist order and
+* the block benches of the same seed must give these devices the same draw
+xbias VDDA VDDD VSS IREF PD VBP VBPC VBPF VBN VBNF VBNC VBNK VBNS PDB_A VBNO VBNOC G3 ramp_bias
+xcore VDDA VSS SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SW10 SW11 SW12 SW13 SW14 SW15 SW16 SW17 SW18 DW0 DW1 DW2 DW3 DW4 DW5 DW6 DW7 DW8 DW9 DW10 DW11 DW12 DW13 DW14 DW15 DW16 DW17 DW18 VBP VBPC VBPF VBN VBNF VBNC VBNK VBNS SUM IOUT G3 G3 ramp_core
+xoutput VDDA VSS IOUT OUT VBPF VBNO VBNOC PDB_A BOOST BOOST PEDESTAL PEDESTAL ramp_output
+
 * decoder and retiming register
 xlogic VDDD VSS RST_N CLK CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 seg18_a seg17_a seg16_a seg15_a seg14_a seg13_a seg12_a seg11_a seg10_a seg9_a seg8_a seg7_a seg6_a seg5_a seg4_a seg3_a seg2_a seg1_a seg0_a ramp_logic
 
@@ -49,11 +56,6 @@ xdriver15 VDDD VSS clock_b SEG15 SW15 DW15 ramp_driver
 xdriver16 VDDD VSS clock_b SEG16 SW16 DW16 ramp_driver
 xdriver17 VDDD VSS clock_b SEG17 SW17 DW17 ramp_driver
 xdriver18 VDDD VSS clock_b SEG18 SW18 DW18 ramp_driver
-
-* analog path; the local loops are closed here
-xbias VDDA VDDD VSS IREF PD VBP VBPC VBPF VBN VBNF VBNC VBNK VBNS PDB_A VBNO VBNOC G3 ramp_bias
-xcore VDDA VSS SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SW10 SW11 SW12 SW13 SW14 SW15 SW16 SW17 SW18 DW0 DW1 DW2 DW3 DW4 DW5 DW6 DW7 DW8 DW9 DW10 DW11 DW12 DW13 DW14 DW15 DW16 DW17 DW18 VBP VBPC VBPF VBN VBNF VBNC VBNK VBNS SUM IOUT G3 G3 ramp_core
-xoutput VDDA VSS IOUT OUT VBPF VBNO VBNOC PDB_A BOOST BOOST PEDESTAL PEDESTAL ramp_output
 
 * wire estimates
 cw_out OUT VSS 20f

@@ -4,61 +4,13 @@ import pytest
 from conftest import CASES, ROOT, run_module
 from meas import MeasurementError
 from meas.linearity import read_ramp
-from model.bench import (BINARY_CODES, FIRST_CODE, HOLD, HOLD_CODES, HOLD_START, PATH_CODES,
-                         PERIOD, BenchError, code_source, compare, edge_dynamics, hold_sequence,
-                         hold_stop, parameters, probed_top, ramp_options, ramp_sequence, read_holds,
+from meas.waveform import falling_edges
+from model.bench import (BLOCKS, FIRST_CODE, PERIOD, TOP, BenchError, block_deck, code_edge, code_source,
+                         compare, edge_dynamics, inline, probed_top, ramp_deck, ramp_options, ramp_sequence,
                          same_sample, wake_dynamics)
+from model.params import read_blocks
 
-# cells of 16.25, 16.5, ... uA, binary cells of 1.1, 2.1, 4.1 and 8.1 uA on a 10 uA offset
-OFFSET = 10e-6
-UNARY = [(16 + 0.25 * (k + 1)) * 1e-6 for k in range(15)]
-BINARY = [(2 ** bit + 0.1) * 1e-6 for bit in range(4)]
-
-
-def static_current(code):
-    return OFFSET + sum(UNARY[:code >> 4]) + sum(b for bit, b in enumerate(BINARY) if code >> bit & 1)
-
-
-def static_holds():
-    currents = {code: static_current(code) for code in HOLD_CODES}
-    levels = {code: 0.1 + 2e3 * (currents[code] - OFFSET) for code in HOLD_CODES}
-    return currents, levels
-
-
-# parameters from the holds
-
-def test_parameters_known_answer():
-    values = parameters(*static_holds())
-    assert values["offset_ua"] == pytest.approx(10.0)
-    for k in range(15):
-        assert values[f"seg{k}_ua"] == pytest.approx(16 + 0.25 * (k + 1))
-    for bit in range(4):
-        assert values[f"seg{15 + bit}_ua"] == pytest.approx(2 ** bit + 0.1)
-    assert values["path_points"] == 17
-    assert values["path_iout0_ua"] == pytest.approx(10.0)
-    assert values["path_iout16_ua"] == pytest.approx(static_current(255) * 1e6)
-    assert values["path_out16_v"] == pytest.approx(0.1 + 2e3 * (static_current(255) - OFFSET))
-    assert values["path_out1_v"] == pytest.approx(0.1 + 2e3 * UNARY[0])
-
-
-def test_missing_hold_fails():
-    currents, levels = static_holds()
-    del currents[8]
-    with pytest.raises(MeasurementError, match=r"no hold of codes \[8\]"):
-        parameters(currents, levels)
-
-
-def test_reversed_current_sign_fails():
-    currents, levels = static_holds()
-    with pytest.raises(MeasurementError, match="must both rise"):
-        parameters({code: -value for code, value in currents.items()}, levels)
-
-
-def test_hold_codes():
-    assert HOLD_CODES[:2] == [255, 240] and HOLD_CODES[-5:] == [8, 4, 2, 1, 0]
-    assert sorted(HOLD_CODES) == sorted(set(HOLD_CODES)) and len(HOLD_CODES) == 21
-    assert BINARY_CODES == [1, 2, 4, 8]
-    assert PATH_CODES == list(range(0, 241, 16)) + [255]
+RUN = CASES / "model_run" / "spec"
 
 
 # readings
@@ -68,34 +20,41 @@ def clock(t):
     return np.where((t % PERIOD) >= PERIOD / 2, 1.2, 0.0)
 
 
-def test_holds_read_at_the_end_of_each_hold():
-    t = np.arange(0, hold_stop(HOLD), 0.05e-9)
-    # a step to each hold's level on its edge, after the unread lead-in hold,
-    # and a slope in time that shows the reading instant
-    level = np.zeros_like(t)
-    for index, code in enumerate(HOLD_CODES):
-        start = HOLD_START + (index + 1) * HOLD + PERIOD
-        level[t >= start] = code
-    values = level + 1e-3 * t / 1e-9
-    readings = read_holds(t, clock(t), [values], 0.6)
-    ends = HOLD_START + (np.arange(len(HOLD_CODES)) + 2) * HOLD + PERIOD - 1e-9
-    assert readings[:, 0] == pytest.approx(np.array(HOLD_CODES) + 1e-3 * ends / 1e-9, abs=2e-4)
+def test_code_edges():
+    t = np.arange(0, 2e-6, 0.05e-9)
+    edges = falling_edges(t, clock(t), 0.6)
+    assert code_edge(edges, 0) == pytest.approx(500e-9, abs=0.1e-9)
+    assert code_edge(edges, 10) == pytest.approx(1000e-9, abs=0.1e-9)
 
 
 def test_edge_dynamics_known_answer():
-    t = np.arange(0, HOLD_START + 4 * HOLD, 0.01e-9)
+    t = np.arange(0, FIRST_CODE + 258 * PERIOD, 0.02e-9)
     clk = clock(t)
-    edge = HOLD_START + 2 * HOLD + PERIOD
-    switch = np.where(t >= edge + 2e-9, 0.0, 1.2)
+    values = 0.1 + 2e-3 * np.arange(256)
 
-    # the fall from 0.6 to 0.1 V with 8 ns, 2 ns after the edge
-    out = np.full_like(t, 0.6)
-    late = t > edge + 2e-9
-    out[late] = 0.1 + 0.5 * np.exp(-(t[late] - edge - 2e-9) / 8e-9)
+    # each code reaches OUT 2 ns after its edge with 4 ns, and the 8-unit cell's
+    # gate falls 1.5 ns after the edges that steer it in
+    out = np.full_like(t, values[0])
+    switch = np.full_like(t, 1.2)
+    for code in range(1, 256):
+        edge = FIRST_CODE + (code + 1) * PERIOD
+        late = t > edge + 2e-9
+        out[late] = values[code] + (values[code - 1] - values[code]) * np.exp(-(t[late] - edge - 2e-9) / 4e-9)
+        if code >> 3 & 1:
+            switch[t > edge + 1.5e-9] = 0.0
+        else:
+            switch[t > edge + 1.5e-9] = 1.2
 
-    figures = edge_dynamics(t, out, clk, switch, 0.6, (0.6, 0.1))
-    assert figures["driver_ns"] == pytest.approx(2.0, abs=0.02)
-    assert figures["tau_ns"] == pytest.approx(8.0, abs=0.02)
+    figures = edge_dynamics(t, out, clk, switch, 0.6, values)
+    assert figures["driver_ns"] == pytest.approx(1.5, abs=0.02)
+    assert figures["tau_ns"] == pytest.approx(4.0 + 0.5, abs=0.05)
+
+
+def test_edge_dynamics_refuse_a_still_switch():
+    t = np.arange(0, FIRST_CODE + 258 * PERIOD, 0.1e-9)
+    values = 0.1 + 2e-3 * np.arange(256)
+    with pytest.raises(MeasurementError, match="no crossing"):
+        edge_dynamics(t, np.interp(t, [0, t[-1]], [0.1, 0.6]), clock(t), np.full_like(t, 1.2), 0.6, values)
 
 
 def test_wake_dynamics_known_answer():
@@ -108,12 +67,13 @@ def test_wake_dynamics_known_answer():
 
 
 def test_same_sample_agrees_and_refuses():
-    t = np.arange(0, 1e-6, 1e-9)
-    out = 0.1 + 0 * t
-    ramp_run = (t, [out])
-    assert same_sample(ramp_run, (t, [out + 0.5e-6])) == pytest.approx([0.1, 0.1000005])
+    blocks = read_blocks(*(RUN / bench / "tt_sample_1" for bench in BLOCKS))
+    # a tenth of an LSB (0.01 uA, 0.2 mV) off at both
+    assert same_sample(blocks, 50.01e-6, 0.1002) == pytest.approx([0.1, 0.1], abs=1e-3)
     with pytest.raises(BenchError, match="not one mismatch sample"):
-        same_sample(ramp_run, (t, [out + 2e-3]))
+        same_sample(blocks, 50.6e-6, 0.1)
+    with pytest.raises(BenchError, match="not one mismatch sample"):
+        same_sample(blocks, 50e-6, 0.098)
 
 
 # comparison
@@ -196,6 +156,41 @@ def test_ramp_options_refuses_none_or_two(control, found):
         ramp_options(control)
 
 
+def instances(text):
+    return [line.split()[0] for line in text.splitlines() if line[:1].lower() == "x"]
+
+
+def test_analog_blocks_come_first_in_the_top():
+    text = (ROOT / "spice" / "felspar_ramp.sp").read_text()
+    assert instances(text)[:3] == ["xbias", "xcore", "xoutput"]
+
+
+@pytest.fixture
+def kit(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    return tmp_path
+
+
+def test_ramp_deck_places_the_circuit_first(kit):
+    deck = ramp_deck(kit, ROOT, kit / "header.spice", kit / "cells.spice").read_text()
+    assert "$ROOT" not in deck and "$PDK_ROOT" not in deck
+    assert instances(deck)[0] == "xdut" and deck.count("\nxdut ") == 1
+    assert instances(deck)[1:4] == ["xclock", "xpd", "xreset"]
+    assert f"{TOP}\n" in deck and f".include {kit / (TOP + '.sp')}" in deck
+    lines = deck.splitlines()
+    assert lines[1:3] == [f".include {kit / 'header.spice'}", f".include {kit / 'cells.spice'}"]
+    assert ramp_options(deck.split(".control", 1)[1]).startswith("option method=gear ")
+
+
+@pytest.mark.parametrize("name", BLOCKS)
+def test_block_decks_draw_as_the_top_does(kit, name):
+    deck = block_deck(kit, ROOT, kit / "header.spice", kit / "cells.spice", name).read_text()
+    assert "$ROOT" not in deck and "$PDK_ROOT" not in deck
+    assert deck.startswith(f"model {name}: ")
+    assert instances(deck)[:3] == ["xbias", "xcore", "xoutput"]
+    assert deck.count(".control") == 1 and deck.rstrip().endswith(".end")
+
+
 def pwl_levels(source, times):
     points = source.split("pwl(")[1].rstrip(")").split()
     knots = [float(value.rstrip("n")) * 1e-9 for value in points[0::2]]
@@ -203,12 +198,7 @@ def pwl_levels(source, times):
     return np.interp(times, knots, levels)
 
 
-def codes_at(steps, middles):
-    return list(sum((pwl_levels(code_source(bit, steps), middles) * (1 << bit)).astype(int)
-                    for bit in range(8)))
-
-
-def test_ramp_code_sources_follow_the_ramp_pulses():
+def test_ramp_code_sources_follow_the_ramp_pulses_and_hold_code_255():
     steps = ramp_sequence()
 
     # bit 7 rises at 6850 ns, as in benches/ramp.sp, and stays high
@@ -216,18 +206,21 @@ def test_ramp_code_sources_follow_the_ramp_pulses():
     assert [value.rstrip("n") for value in points[2:6:2]] == ["6850.0000", "6850.1000"]
     assert len(points) == 6
 
-    middles = [FIRST_CODE + (k + 0.5) * PERIOD for k in range(256)]
-    assert codes_at(steps, middles) == list(range(256))
+    middles = [FIRST_CODE + (k + 0.5) * PERIOD for k in range(258)]
+    codes = sum((pwl_levels(code_source(bit, steps), middles) * (1 << bit)).astype(int) for bit in range(8))
+    assert list(codes) == list(range(256)) + [255, 255]
 
 
-def test_hold_code_sources():
-    steps = hold_sequence(HOLD)
-    # code 0 until the ramp's first code edge, then the staircase, the lead-in and the holds
-    assert steps[0] == (FIRST_CODE, 0)
-    middles = [FIRST_CODE + (k + 0.5) * PERIOD for k in range(16)]
-    middles += [HOLD_START + (index + 0.5) * HOLD for index in range(len(HOLD_CODES) + 1)]
-    assert codes_at(steps, middles) == PATH_CODES[:-1] + [255] + HOLD_CODES
-    assert hold_stop(HOLD) > HOLD_START + (len(HOLD_CODES) + 1) * HOLD + PERIOD
+def test_ramp_deck_code_sources(kit):
+    deck = ramp_deck(kit, ROOT, kit / "header.spice", kit / "cells.spice").read_text()
+    for bit in range(8):
+        assert code_source(bit, ramp_sequence()) + "\n" in deck
+
+
+def test_inline_needs_the_kit(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(BenchError, match="PDK_ROOT"):
+        inline(".include $ROOT/benches/supplies.inc\n", ROOT)
 
 
 def test_without_a_run_folder_fails():
