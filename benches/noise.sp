@@ -2,13 +2,10 @@ noise: output noise at static codes 0, 128 and 255, integrated from 1 kHz to 10 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .csparam vddd={vddd}
 
-* supplies; iref carries the noise analysis's input, so the input-referred figure is a reference current
-vdda VDDA 0 {vdd}
-vddd VDDD 0 {vddd}
-vref_supply vref 0 1.5
-iref vref IREF dc 10u ac 1
-rref vref IREF 10meg
-cref vref IREF 1p
+* supplies; the ideal sink iref of the reference source carries the noise analysis's
+* input, and the source passes it to the pin one to one, so the input-referred figure is
+* a reference current that includes the source's own noise
+.include $ROOT/benches/supplies.inc
 
 * blocks as in the buffer bench, with the follower's level shift in place
 vpd PD 0 0
@@ -30,6 +27,7 @@ rplain plain_test 0 2.5k
 .control
 set num_threads=1
 set high = "$&vddd"
+alter @iref[acmag] = 1
 
 * codes 0, 128 and 255 in turn, each integrated in the analysis's own plot
 noise v(OUT) iref dec 20 1k 10meg

@@ -12,19 +12,35 @@ xpd_bufn pd_a ls_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xpdb_bufp PDB_A pd_a VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 xpdb_bufn PDB_A pd_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* reference, two vbns units under their cascode, alive in every mode
-* iref sits one vgs above the unit gate, so cascoded sinks hold their units at the diode's own vds
-xref_cascode IREF IREF ref_gate VSS sg13_lv_nmos w=2u l=1u m=2
-xref ref_gate ref_gate VSS VSS sg13_lv_nmos w=2u l=1u m=2
-xvbns_on ref_gate PDB_A VBNS VSS sg13_lv_nmos w=1u l=0.13u
+* reference, two vbns units as a diode on the pin
+* the pin sits one vgs up, so a cascoded source on a 1.08 v rail can feed it
+* the sinks that set vbp and vbpf cascode on a line of their own, which holds their units at the diode's vds
+xref IREF IREF VSS VSS sg13_lv_nmos w=2u l=1u m=2
+xvbns_on IREF PDB_A VBNS VSS sg13_lv_nmos w=1u l=0.13u
 xvbns_off VBNS pd_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* cascode gate, two units in series at the reference's density
+* fed by a pmos mirror from a sink on the pin, since a vbpf unit is still off when
+* the wake starts, and with one the line fell to 30 mv at ss_cold and vbp undershot
+xcascode_bias_sink cascode_bias_low IREF VSS VSS sg13_lv_nmos w=2u l=2u
+xcascode_bias_on cascode_bias PDB_A cascode_bias_low VSS sg13_lv_nmos w=1u l=0.13u
+xcascode_bias_dio cascode_bias cascode_bias VDDA VDDA sg13_lv_pmos w=4u l=1u
+xcascode_bias_off cascode_bias PDB_A VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+xcascode_src ref_cascode cascode_bias VDDA VDDA sg13_lv_pmos w=4u l=1u
+xcascode_dio ref_cascode ref_cascode cascode_mid VSS sg13_lv_nmos w=1.5u l=1u
+xcascode_ref cascode_mid cascode_mid VSS VSS sg13_lv_nmos w=1.5u l=1u
+* joined to the pin in power-down, where the mirror is off
+xcascode_pd_n ref_cascode pd_a IREF VSS sg13_lv_nmos w=0.5u l=0.13u
+xcascode_pd_p ref_cascode PDB_A IREF VDDA sg13_lv_pmos w=0.5u l=0.13u
+xcascode_mid_off cascode_mid pd_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * array replica at 20 ua, 51 units of the cell source and cascode
 xrep_src rep_s VBP VDDA VDDA sg13_lv_pmos w=2u l=4u m=51
 xrep_cas VBP VBPC rep_s VDDA sg13_lv_pmos w=0.8u l=0.5u m=51
 xrep_sink rep_d VBNS VSS VSS sg13_lv_nmos w=2u l=1u m=4
-xrep_sink_cascode VBP IREF rep_d VSS sg13_lv_nmos w=2u l=1u m=4
+xrep_sink_cascode VBP ref_cascode rep_d VSS sg13_lv_nmos w=2u l=1u m=4
 xvbp_off VBP PDB_A VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+xrep_s_off rep_s PDB_A VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 
 * cascode gate, unit source drain held 0.25 v below vdda
 xvbpc_res VDDA vbpc_s VSS rppd w=1u l=96u
@@ -37,7 +53,7 @@ xvbpc_off VBPC PDB_A VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 * helper's landing error in about 50 ns; with one unit the tail was 160 ns at ff_hot
 xvbpf_dio VBPF VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u m=3
 xvbpf_sink vbpf_d VBNS VSS VSS sg13_lv_nmos w=2u l=1u m=6
-xvbpf_sink_cascode VBPF IREF vbpf_d VSS sg13_lv_nmos w=2u l=1u m=6
+xvbpf_sink_cascode VBPF ref_cascode vbpf_d VSS sg13_lv_nmos w=2u l=1u m=6
 xvbpf_off VBPF PDB_A VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 * decoupling, x couples into vbpf through the gate-drain capacitance of ib
 xvbpf_cap VDDA VBPF VDDA VDDA sg13_lv_pmos w=20u l=10u m=6
@@ -48,6 +64,7 @@ xvbn_src VBN VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u m=2
 xvbn_dio VBN VBN vbn_s VSS sg13_lv_nmos w=12u l=0.3u
 xvbn_ref vbn_s vbn_s VSS VSS sg13_lv_nmos w=5u l=0.5u
 xvbn_off VBN pd_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xvbn_s_off vbn_s pd_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xvbn_cap VSS VBN VSS VSS sg13_lv_nmos w=10u l=10u
 
 * m1 cascode replica, m1 keeps about 0.14 v over the same m3 replica
@@ -56,6 +73,7 @@ xvbnf_dio VBNF VBNF vbnf_s VSS sg13_lv_nmos w=10.6u l=0.3u
 xvbnf_res vbnf_s vbnf_r VSS rppd w=2u l=47u
 xvbnf_ref vbnf_r vbnf_r VSS VSS sg13_lv_nmos w=5u l=0.5u
 xvbnf_off VBNF pd_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xvbnf_r_off vbnf_r pd_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xvbnf_cap VSS VBNF VSS VSS sg13_lv_nmos w=10u l=10u
 
 * second cascode of m5, its source held near 0.36 v by a resistor rather than
@@ -74,6 +92,7 @@ xvbno_src VBNOC VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u
 xvbno_cascode VBNOC VBNOC VBNO VSS sg13_lv_nmos w=2u l=1u m=2
 xvbno_dio VBNO VBNO VSS VSS sg13_lv_nmos w=2u l=1u m=2
 xvbno_off VBNO pd_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xvbnoc_off VBNOC pd_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * m3 cascode replica at 200 ua density over 0.15 v
 xvbnc_src VBNC VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u
@@ -91,6 +110,7 @@ xwake_nb wake_b timer VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 * the pdb_a device sits at the bottom, so wake_m is held low in run mode
 xwake_nd wake_b timer wake_m VSS sg13_lv_nmos w=0.5u l=0.13u
 xwake_nc wake_m PDB_A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xwake_m_off wake_m PDB_A VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 xwake_p wake wake_b VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 xwake_n wake wake_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
@@ -106,7 +126,7 @@ xhelp_pp help_pg wake_b VBP VDDA sg13_lv_pmos w=16u l=0.13u
 xhelp_pr help_pg wake VDDA VDDA sg13_lv_pmos w=0.15u l=2u
 * helper sinks on their own gate line, so the end of the pulse does not kick vbns
 * they carry no cascode, so 35 units stand for 40 at the drain voltage of vbp
-xhelp_gate_on ref_gate wake help_gate VSS sg13_lv_nmos w=1u l=0.13u
+xhelp_gate_on IREF wake help_gate VSS sg13_lv_nmos w=1u l=0.13u
 xhelp_gate_off help_gate wake_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xhelp_ps help_pd help_gate VSS VSS sg13_lv_nmos w=2u l=1u m=35
 xhelp_pw VBP wake help_pd VSS sg13_lv_nmos w=20u l=0.13u
@@ -118,6 +138,7 @@ xhelp_pwp VBP wake_b help_pd VDDA sg13_lv_pmos w=20u l=0.13u
 xhelp_pk help_pd wake help_pk_mid VDDA sg13_lv_pmos w=0.15u l=2u
 xhelp_pk_run help_pk_mid pd_a VDDA VDDA sg13_lv_pmos w=0.15u l=2u
 xhelp_pk_sleep help_pd pd_a VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xhelp_pk_mid_off help_pk_mid pd_a VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * vbpf helper, ten units, wired the same way
 * 18 uncascoded sinks stand for 20, which centres the landing error between
@@ -132,6 +153,7 @@ xhelp_fwp VBPF wake_b help_fd VDDA sg13_lv_pmos w=20u l=0.13u
 xhelp_fk help_fd wake help_fk_mid VDDA sg13_lv_pmos w=0.15u l=2u
 xhelp_fk_run help_fk_mid pd_a VDDA VDDA sg13_lv_pmos w=0.15u l=2u
 xhelp_fk_sleep help_fd pd_a VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xhelp_fk_mid_off help_fk_mid pd_a VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * level-shift helper, half as much again sink current during the pulse
 * the bypass capacitor of the follower's level shift is empty after power-down,

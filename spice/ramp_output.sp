@@ -132,6 +132,13 @@ xtail_off tail pd_local VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xload_in_off load_in pd_local VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xfold_out_off fold_out pd_local VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xload_out_off load_out_low pd_local VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* midpoints of the sink stacks, left between two off devices once vbns is low
+xsink_low_off sink_low pd_local VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xshift_mid_off shift_mid pd_local VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xbias_p_mid_off bias_p_mid pd_local VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xbias_pc_mid_off bias_pc_mid pd_local VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xtail_mid_off tail_mid pd_local VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xload_in_low_off load_in_low pd_local VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * compensation for 60 degrees at code 0
 xboost_comp BOOST VDDA cap_cmim w=7u l=7u

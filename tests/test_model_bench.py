@@ -160,6 +160,17 @@ def instances(text):
     return [line.split()[0] for line in text.splitlines() if line[:1].lower() == "x"]
 
 
+# the bench's reference source comes first in every deck through the supplies
+# include, so it shifts every deck's draws alike
+SUPPLIES = instances((ROOT / "benches" / "supplies.inc").read_text())
+
+
+def circuit_instances(text):
+    found = instances(text)
+    assert found[:len(SUPPLIES)] == SUPPLIES
+    return found[len(SUPPLIES):]
+
+
 def test_analog_blocks_come_first_in_the_top():
     text = (ROOT / "spice" / "felspar_ramp.sp").read_text()
     assert instances(text)[:3] == ["xbias", "xcore", "xoutput"]
@@ -174,8 +185,8 @@ def kit(monkeypatch, tmp_path):
 def test_ramp_deck_places_the_circuit_first(kit):
     deck = ramp_deck(kit, ROOT, kit / "header.spice", kit / "cells.spice").read_text()
     assert "$ROOT" not in deck and "$PDK_ROOT" not in deck
-    assert instances(deck)[0] == "xdut" and deck.count("\nxdut ") == 1
-    assert instances(deck)[1:4] == ["xclock", "xpd", "xreset"]
+    assert circuit_instances(deck)[0] == "xdut" and deck.count("\nxdut ") == 1
+    assert circuit_instances(deck)[1:4] == ["xclock", "xpd", "xreset"]
     assert f"{TOP}\n" in deck and f".include {kit / (TOP + '.sp')}" in deck
     lines = deck.splitlines()
     assert lines[1:3] == [f".include {kit / 'header.spice'}", f".include {kit / 'cells.spice'}"]
@@ -187,7 +198,7 @@ def test_block_decks_draw_as_the_top_does(kit, name):
     deck = block_deck(kit, ROOT, kit / "header.spice", kit / "cells.spice", name).read_text()
     assert "$ROOT" not in deck and "$PDK_ROOT" not in deck
     assert deck.startswith(f"model {name}: ")
-    assert instances(deck)[:3] == ["xbias", "xcore", "xoutput"]
+    assert circuit_instances(deck)[:3] == ["xbias", "xcore", "xoutput"]
     assert deck.count(".control") == 1 and deck.rstrip().endswith(".end")
 
 
