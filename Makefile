@@ -124,8 +124,9 @@ crossings: rtl layout python
 # CPU-minute a sample, so two CPU-hours at the four corners with 30 samples each
 MODEL_CORNERS ?= tt,ss_hot,ss_cold,ff_hot
 MODEL_SAMPLES ?= 30
+MODEL_JOBS ?= 2
 model-linearity: build/model/ramp_tb.vvp layout python
-	signoff sim $(CONFIG) segments buffer output_path --corner $(MODEL_CORNERS) --samples $(MODEL_SAMPLES) -j 2 \
+	signoff sim $(CONFIG) segments buffer output_path --corner $(MODEL_CORNERS) --samples $(MODEL_SAMPLES) -j $(MODEL_JOBS) \
 	    --out build/model-linearity > build/model-linearity.txt 2>&1; status=$$?; \
 	    cat build/model-linearity.txt; exit $$status
 	$(PYTHON) -m model.linearity build/model-linearity --vvp build/model/ramp_tb.vvp \
