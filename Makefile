@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RAMP_OUT := build/signoff/felspar_ramp.sim.ramp
 RAMP_RUN := $(RAMP_OUT)/spec/ramp/tt
 
-.PHONY: all rtl model logic-bench reset-bench reset-gate logic-gate model-linearity layout layout-plot python test ramp crossings interface flow routed routed-sim noise output-stage linearity-budget datasheet signoff check clean
+.PHONY: all rtl model logic-bench reset-bench reset-gate logic-gate model-linearity layout layout-plot python test ramp crossings interface flow routed routed-sim noise output-stage linearity-budget datasheet supply-rejection signoff check clean
 
 all: rtl model layout
 
@@ -195,20 +195,37 @@ BUDGET_CORNERS ?=
 linearity-budget: python
 	$(PYTHON) -m meas.budget $(RUN) $(if $(BUDGET_CORNERS),--corners $(BUDGET_CORNERS)) $(if $(BUDGET_RST),--rst $(BUDGET_RST))
 
-# the datasheet's generated includes and plots from the sign-off run folders; a run
-# folder does not record its commit, so COMMIT names it, by default the HEAD of the
-# clone that holds RUN, which is right only while that clone has not moved since the run
+# the datasheet's generated tables and plots from the sign-off run folders and the
+# supply rejection run; a run folder does not record its commit, so COMMIT names it,
+# by default the HEAD of the clone that holds RUN, which is right only while that
+# clone has not moved since the run
 RUN ?= build/signoff/felspar_ramp
 CORE_RUN ?= $(dir $(RUN))ramp_core
 COMMIT ?=
 RUN_COMMAND ?= make signoff
+SUPPLY_REJECTION_RUN ?= build/supply-rejection
+SUPPLY_REJECTION_COMMIT ?=
+# the model's linearity needs each sample's buffer and output_path runs, which only
+# make model-linearity makes
+MODEL_RUN ?= build/model-linearity
+MODEL_COMMIT ?=
 datasheet: python build/model/ramp_tb.vvp
-	$(PYTHON) -m model.linearity $(RUN) --vvp build/model/ramp_tb.vvp --table doc/model_linearity.txt \
-	    --name "the segments runs of the $(RUN_COMMAND) run$(if $(COMMIT), of commit $(COMMIT))"
-	$(PYTHON) -m meas.characteristics $(RUN) $(if $(COMMIT),--commit $(COMMIT)) --core $(CORE_RUN) --run-command "$(RUN_COMMAND)" \
-	    --table doc/characteristics.rst --logic doc/logic.rst --power doc/power.rst --layout doc/layout.rst \
-	    --name doc/run_name.rst
+	$(PYTHON) -m model.linearity $(MODEL_RUN) --vvp build/model/ramp_tb.vvp --table doc/model_linearity.txt \
+	    --name "the make model-linearity run$(if $(MODEL_COMMIT), of commit $(MODEL_COMMIT))"
+	$(PYTHON) -m meas.datasheet $(RUN) $(if $(COMMIT),--commit $(COMMIT)) --core $(CORE_RUN) --run-command "$(RUN_COMMAND)" \
+	    --model-linearity doc/model_linearity.txt --supply-rejection $(SUPPLY_REJECTION_RUN) \
+	    $(if $(SUPPLY_REJECTION_COMMIT),--supply-rejection-commit $(SUPPLY_REJECTION_COMMIT)) --datasheet doc/datasheet.rst
 	$(PYTHON) -m meas.figures $(RUN) $(if $(COMMIT),--commit $(COMMIT)) --ramp doc/ramp.png --step doc/step.png --wake doc/wake.png
+
+# the rejection of VDDA and VDDD ripple at OUT at codes 0, 128 and 255 from .ac, at
+# the four corners two at a time, outside CI; under a minute a corner
+SUPPLY_REJECTION_CORNERS ?= tt,ss_hot,ss_cold,ff_hot
+supply-rejection: layout python
+	@rm -rf $(SUPPLY_REJECTION_RUN) && mkdir -p $(dir $(SUPPLY_REJECTION_RUN))
+	signoff sim benches/supply_rejection.toml supply_rejection --corner $(SUPPLY_REJECTION_CORNERS) -j 2 \
+	    --out $(SUPPLY_REJECTION_RUN) > $(SUPPLY_REJECTION_RUN).txt 2>&1; \
+	    status=$$?; cat $(SUPPLY_REJECTION_RUN).txt; exit $$status
+	$(PYTHON) -m meas.supply_rejection $(SUPPLY_REJECTION_RUN) --table $(SUPPLY_REJECTION_RUN)/table.txt
 
 # every configuration, each to its own verdict line
 signoff: rtl layout

@@ -1,7 +1,11 @@
 Felspar-Ramp datasheet
 ======================
 
-.. include:: run_name.rst
+.. generated run by meas/datasheet.py through make datasheet, from the sign-off run of commit d728e16 (build/signoff/felspar_ramp); do not edit
+
+.. |run| replace:: the ``.ci/run on a clean clone`` run of commit d728e16 (build/signoff/felspar_ramp)
+
+.. end of generated run
 
 Description
 -----------
@@ -152,17 +156,274 @@ The figures below come from |run|. signoff runs each bench as an ngspice deck at
      - 85 C
      - bcs
 
-The rows from the segment currents are run with 30 fixed-seed mismatch samples at each corner. For these the typical column gives the median of the tt samples, and the worst column names the sample. The source column says what was simulated. ramp_core is simulated from its capacitance-only extraction and the other blocks from their schematics with estimated wire loads. signoff's values file calls every figure "schematic", so the generator reads the source from the netlists of each bench's runs instead. A missed row stands in signoff/pending with its cause and best figure, and the attempts to close it are recorded in the design notes.
+The rows from the segment currents are run with 30 fixed-seed mismatch samples at each corner, and the model row with 3 at tt. For these the typical column gives the worst of the tt samples, as the README's results table does. The at column gives the corner of each worst figure, with its sample where the row has samples. The source column says what was simulated. ramp_core is simulated from its capacitance-only extraction and the other blocks from their schematics with estimated wire loads. signoff's values file calls every figure "schematic", so the generator reads the source from the netlists of each bench's runs instead. A missed row stands in signoff/pending with its cause and best figure, and the attempts to close it are recorded in the design notes.
 
-.. the tables below are written by make datasheet from the run's values and report
+.. generated characteristics by meas/datasheet.py through make datasheet, from the sign-off run of commit d728e16 (build/signoff/felspar_ramp); do not edit
 
-.. include:: characteristics.rst
+The specification's rows:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 14 10 12 10 16
+
+   * - parameter
+     - limit
+     - typical (tt)
+     - worst
+     - at
+     - state
+     - source
+   * - INL from the segment currents
+     - at most 0.8 LSB
+     - 0.525 LSB (worst of 30)
+     - 0.623 LSB
+     - ss_cold sample 15
+     - met
+     - extracted core, schematic bias and output
+   * - INL from the segment currents, stretch goal
+     - at most 0.5 LSB
+     - 0.525 LSB (worst of 30)
+     - 0.623 LSB
+     - ss_cold sample 15
+     - missed (stretch goal)
+     - extracted core, schematic bias and output
+   * - DNL from the segment currents
+     - at most 0.5 LSB
+     - 0.194 LSB (worst of 30)
+     - 0.214 LSB
+     - ss_cold sample 25
+     - met
+     - extracted core, schematic bias and output
+   * - summing-node input impedance at 10 MHz
+     - at most 25 Ohm
+     - 9.38 Ohm
+     - 14.8 Ohm
+     - ff_hot
+     - met
+     - extracted core, schematic bias and output
+   * - phase margin, every local loop
+     - at least 45 deg
+     - 53.8 deg
+     - 52.9 deg
+     - ss_cold
+     - met
+     - extracted core, schematic bias and output
+   * - full-scale step to 0.5 LSB, both directions
+     - at most 40 ns
+     - 31.5 ns
+     - 38.3 ns
+     - ss_hot
+     - met
+     - extracted core, schematic bias, output and drivers
+   * - wake-up at mid-scale to 1 LSB
+     - at most 300 ns
+     - 206 ns
+     - 262 ns
+     - ff_hot
+     - met
+     - extracted core, schematic bias, output and drivers
+   * - wake-up, stretch goal
+     - at most 150 ns
+     - 206 ns
+     - 262 ns
+     - ff_hot
+     - missed (stretch goal)
+     - extracted core, schematic bias, output and drivers
+   * - VDDA current in power-down
+     - at most 2 uA
+     - 0.0673 uA
+     - 1.48 uA
+     - ff_hot
+     - met
+     - extracted core, schematic bias, output and drivers
+   * - active power, full 20 MS/s ramp
+     - at most 0.9 mW
+     - 0.876 mW
+     - 0.876 mW
+     - tt
+     - met
+     - extracted core, schematic bias, output and drivers
+   * - INL of the whole ramp
+     - at most 0.8 LSB
+     - 0.0712 LSB
+     - 0.0712 LSB
+     - tt
+     - met
+     - extracted core, schematic bias, output and drivers
+   * - DNL of the whole ramp
+     - at most 0.5 LSB
+     - 0.0635 LSB
+     - 0.133 LSB
+     - ss_cold
+     - met
+     - extracted core, schematic bias, output and drivers
+   * - model INL against the transistor ramp, worst difference
+     - at most 0.2 LSB
+     - 0.119 LSB (worst of 3)
+     - 0.119 LSB
+     - tt sample 3
+     - met
+     - model
+   * - logic testbench failures
+     - at most 0
+     - 0
+     - 0
+     - no corner
+     - met
+     - RTL in Icarus
+   * - unknown outputs after reset
+     - at most 0
+     - 0
+     - 0
+     - no corner
+     - met
+     - RTL in Icarus
+   * - setup slack, slow corner, 5 % derate
+     - at least 0 ns
+     - no tt run
+     - 24.1 ns
+     - slow Liberty corner
+     - met
+     - routed netlist, OpenSTA
+   * - hold slack, fast corner, 5 % derate
+     - at least 0 ns
+     - no tt run
+     - 0.272 ns
+     - fast Liberty corner
+     - met
+     - routed netlist, OpenSTA
+   * - router and antenna violations
+     - at most 0
+     - 0
+     - 0
+     - no corner
+     - met
+     - routed netlist, OpenSTA
+
+The design's own rows, which hold the specification's limits at the supply crossings that bind:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 14 10 12 10 16
+
+   * - parameter
+     - limit
+     - typical (tt)
+     - worst
+     - at
+     - state
+     - source
+   * - VDDA current in power-down, VDDA 1.32 V, VDDD 1.08 V
+     - at most 2 uA
+     - no tt run
+     - 1.48 uA
+     - ff_hot vddd=1.08
+     - met
+     - extracted core, schematic bias, output and drivers
+   * - INL from the segment currents, VDDA 1.32 V, VDDD 1.08 V
+     - at most 0.8 LSB
+     - no tt run
+     - 0.0731 LSB
+     - ff_hot vddd=1.08
+     - met
+     - extracted core, schematic bias and output
+   * - DNL from the segment currents, VDDA 1.32 V, VDDD 1.08 V
+     - at most 0.5 LSB
+     - no tt run
+     - 0.00202 LSB
+     - ff_hot vddd=1.08
+     - met
+     - extracted core, schematic bias and output
+   * - INL from the segment currents, VDDA 1.08 V, VDDD 1.32 V
+     - at most 0.8 LSB
+     - no tt run
+     - 0.0945 LSB
+     - ss_cold vddd=1.32
+     - met
+     - extracted core, schematic bias and output
+   * - DNL from the segment currents, VDDA 1.08 V, VDDD 1.32 V
+     - at most 0.5 LSB
+     - no tt run
+     - 0.00224 LSB
+     - ss_cold vddd=1.32
+     - met
+     - extracted core, schematic bias and output
+
+.. end of generated characteristics
 
 The active power is split by supply below, at tt over the full ramp. VDDA and VDDD are the averaged supply currents of the whole-ramp transient. VDDD there carries the latch drivers, the clock tree and the segment line buffers, while the decoder and register run in Icarus and draw nothing. Their own power is taken from OpenSTA on the routed netlist, with the switching activity of the same stimulus from an Icarus run of that netlist and without wire parasitics, and is added to give the figure of the power row.
 
-.. include:: power.rst
+.. generated power by meas/datasheet.py through make datasheet, from the sign-off run of commit d728e16 (build/signoff/felspar_ramp); do not edit
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 40 32 16
+
+   * - supply
+     - load
+     - from
+     - power at tt (mW)
+   * - VDDA
+     - bias, array, buffer and output stage
+     - ngspice transient
+     - 0.841
+   * - VDDD
+     - latch drivers, clock tree and the logic's line buffers
+     - ngspice transient
+     - 0.00569
+   * - VDDD
+     - decoder and register
+     - OpenSTA, routed netlist with the ramp's activity
+     - 0.0288
+   * - both
+     - total
+     -
+     - 0.876
+
+.. end of generated power
 
 The whole-ramp rows come from the complete circuit with the logic running in Icarus through ngspice's d_cosim. Each code is read 1 ns before the falling clock edge that ends it, and INL and DNL use the endpoint fit. The ramp starts 400 ns after PD falls, so any wake-up tail that outlasts that time shows in the first codes.
+
+The ramp bench runs at every corner. The table below gives its INL, DNL and active power there, with the pedestal (OUT at code 0) and the full scale (OUT at code 255 less OUT at code 0). Each figure is read from the corner's own ramp record and post-processing log, and the specification holds the INL and power to their limits at tt only.
+
+.. generated ramp by meas/datasheet.py through make datasheet, from the sign-off run of commit d728e16 (build/signoff/felspar_ramp); do not edit
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 18 20 20
+
+   * - corner
+     - INL (LSB)
+     - DNL (LSB)
+     - active power (mW)
+     - OUT at code 0 (mV)
+     - code 255 less code 0 (mV)
+   * - tt
+     - 0.071
+     - 0.064
+     - 0.876
+     - 119.3
+     - 496.2
+   * - ss_hot
+     - 0.334
+     - 0.101
+     - 0.765
+     - 113.8
+     - 544.5
+   * - ss_cold
+     - 0.432
+     - 0.133
+     - 0.755
+     - 122.3
+     - 533.4
+   * - ff_hot
+     - 0.060
+     - 0.045
+     - 0.996
+     - 112.7
+     - 457.1
+
+.. end of generated ramp
 
 .. figure:: ramp.png
    :width: 800
@@ -174,8 +435,20 @@ Linearity through the model
 
 The real-number model (model/felspar_ramp_model.sv) builds the whole ramp from the nineteen segment currents and the output path's transfer of one mismatch sample. Fed with the segments bench's results of every sample of |run|, it gives the INL and DNL of the whole ramp through the model at each corner, beside the segments bench's own figures for the same samples; the sample that gives each worst figure is in brackets, and the last column is the largest difference of the two INL figures over the samples. model/linearity.py writes the table through ``make datasheet``; ``make model-linearity`` does the same with segments runs of its own, outside CI. The model row holds the model to whole transistor ramps at tt only, in three samples, so the other corners rest on the model's equations and not on a comparison there.
 
-.. include:: model_linearity.txt
-   :literal:
+.. generated model_linearity by meas/datasheet.py through make datasheet, from the sign-off run of commit d728e16 (build/signoff/felspar_ramp); do not edit
+
+::
+
+    # written by model/linearity.py from the segments runs of the .ci/run on a clean clone run of commit 8ae8fba
+    # worst of the samples in LSB, with the sample that gives it; segments
+    # figures are the bench's own, through the polynomial path
+    corner   samples  model INL   model DNL   segments INL  segments DNL  INL difference
+    ff_hot   30       0.536 (29)  0.174 (25)  0.564 (29)    0.174 (25)    0.030
+    ss_cold  30       0.591 (15)  0.214 (25)  0.623 (15)    0.214 (25)    0.035
+    ss_hot   30       0.467 (15)  0.172 (25)  0.490 (15)    0.172 (25)    0.029
+    tt       30       0.498 (15)  0.194 (25)  0.525 (15)    0.194 (25)    0.030
+
+.. end of generated model_linearity
 
 Output noise
 ~~~~~~~~~~~~
@@ -200,6 +473,146 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
      - 0.34
 
 At code 255 the noise density at OUT is 496 nV/rtHz at 100 kHz and 230 nV/rtHz at 1 MHz. The deck also checks that the kit's rppd resistors make noise in .noise, because the load is one. A lone rppd of the load's size at 200 uA gave 1.001 times the density of a plain resistor of the same value at 10 MHz. The estimate leaves out what the switching adds, such as charge injection, clock feedthrough and the drivers' supply noise.
+
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+benches/supply_rejection.sp holds the switch gates at codes 0, 128 and 255 through kit cells from VDDD, as the noise bench does, and applies a 1 V ac signal first to VDDA and then to VDDD, with the reference current fed from its own supply. The table gives the rejection from each supply to OUT, the negative of the small-signal gain in dB, at 1 kHz, 1 MHz and 10 MHz, with the operating level of OUT at each code. VDDD reaches OUT through the high level of the switch gates and through the power-down level shifter in ramp_bias. ``make supply-rejection`` runs the bench at the four corners, outside CI.
+
+.. generated supply_rejection by meas/datasheet.py through make datasheet, from the make supply-rejection run (build/supply-rejection); do not edit
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 10 10 10 10 10 10 10
+
+   * - corner
+     - code
+     - OUT (V)
+     - VDDA 1 kHz
+     - VDDA 1 MHz
+     - VDDA 10 MHz
+     - VDDD 1 kHz
+     - VDDD 1 MHz
+     - VDDD 10 MHz
+   * - tt
+     - 0
+     - 0.119
+     - 26.9
+     - 25.4
+     - 14.1
+     - 123.3
+     - 63.7
+     - 44.0
+   * - tt
+     - 128
+     - 0.368
+     - 25.2
+     - 21.8
+     - 9.0
+     - 121.4
+     - 61.6
+     - 41.8
+   * - tt
+     - 255
+     - 0.616
+     - 23.8
+     - 19.4
+     - 6.7
+     - 119.9
+     - 58.4
+     - 38.6
+   * - ss_hot
+     - 0
+     - 0.113
+     - 24.3
+     - 23.1
+     - 13.0
+     - 122.7
+     - 62.8
+     - 43.2
+   * - ss_hot
+     - 128
+     - 0.387
+     - 22.0
+     - 19.4
+     - 7.9
+     - 121.0
+     - 61.1
+     - 41.3
+   * - ss_hot
+     - 255
+     - 0.658
+     - 20.2
+     - 16.9
+     - 5.5
+     - 119.6
+     - 58.0
+     - 38.2
+   * - ss_cold
+     - 0
+     - 0.121
+     - 20.6
+     - 20.0
+     - 12.5
+     - 122.8
+     - 62.8
+     - 43.1
+   * - ss_cold
+     - 128
+     - 0.390
+     - 18.9
+     - 17.2
+     - 7.6
+     - 121.4
+     - 61.4
+     - 41.6
+   * - ss_cold
+     - 255
+     - 0.656
+     - 17.5
+     - 15.2
+     - 5.3
+     - 119.5
+     - 58.3
+     - 38.6
+   * - ff_hot
+     - 0
+     - 0.113
+     - 32.4
+     - 29.1
+     - 15.4
+     - 116.9
+     - 64.6
+     - 44.9
+   * - ff_hot
+     - 128
+     - 0.342
+     - 30.2
+     - 24.6
+     - 10.2
+     - 116.6
+     - 61.5
+     - 41.7
+   * - ff_hot
+     - 255
+     - 0.570
+     - 28.3
+     - 21.9
+     - 7.9
+     - 118.3
+     - 59.0
+     - 38.2
+
+.. end of generated supply_rejection
+
+IREF compliance
+~~~~~~~~~~~~~~~
+
+The reference current flows into a diode-connected device at IREF, whose level the wake_gap bench prints at every corner. A current source that feeds IREF must keep its output at that level. The last column is the headroom that a source fed from VDDA would have.
+
+.. generated iref by make datasheet
+
+.. end of generated iref
 
 Power-down and wake-up
 ----------------------
@@ -264,7 +677,26 @@ ramp_core (the unit array, the switch pairs and the follower buffer) is drawn by
 
 signoff/ramp_core.toml signs off the drawn core in the same run as the characteristics:
 
-.. include:: layout.rst
+.. generated layout by meas/datasheet.py through make datasheet, from the sign-off run of commit d728e16 (build/signoff/ramp_core); do not edit
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - check
+     - result
+   * - drawn area
+     - 45,250 um2
+   * - DRC with the kit's KLayout deck
+     - pass, no violation
+   * - LVS against spice/ramp_core.sp
+     - pass, 89 devices and 52 ports match
+   * - wiring capacitance in the extraction
+     - 7,316 fF
+   * - verdict of the core's sign-off
+     - PASS
+
+.. end of generated layout
 
 .. figure:: ../layout/ramp_core.png
    :width: 600
@@ -278,6 +710,23 @@ ramp_logic (rtl/ramp_logic.sv) contains the decoder and the 19-bit retiming regi
 
 Routed area, slacks and violations of the flow bench in |run|:
 
-.. the table below is written by make datasheet from the flow bench of the run
+.. generated logic by meas/datasheet.py through make datasheet, from the sign-off run of commit d728e16 (build/signoff/felspar_ramp); do not edit
 
-.. include:: logic.rst
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - figure
+     - value
+   * - routed cell area
+     - 1,404 um2
+   * - routed block area
+     - 10,585 um2 (103 um square)
+   * - worst setup slack, slow corner
+     - 24.1 ns
+   * - worst hold slack, fast corner
+     - 0.272 ns
+   * - router and antenna violations
+     - 0
+
+.. end of generated logic

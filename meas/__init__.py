@@ -37,3 +37,16 @@ def locate(path, output=False):
     if output or os.path.exists(candidate):
         return candidate
     return path
+
+
+def text_lines(path):
+    """Lines of a text file, refusing one that is not text."""
+    with open(path, "rb") as handle:
+        data = handle.read()
+    try:
+        text = data.decode()
+    except UnicodeDecodeError as error:
+        raise MeasurementError(f"{path}: not a text file, byte {error.start} cannot be decoded") from None
+    if "\0" in text:
+        raise MeasurementError(f"{path}: not a text file, it holds a NUL byte")
+    return text.splitlines()

@@ -3,7 +3,6 @@
 import argparse
 import math
 import os
-import shlex
 import sys
 
 import matplotlib
@@ -14,7 +13,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from meas import MeasurementError, spice_number
-from meas.characteristics import TYPICAL, find_commit, load_toml, read_specs, read_values, run_name, worst
+from meas.characteristics import TYPICAL, bench_post, find_commit, read_specs, read_values, run_name, worst
 from meas.linearity import inl_dnl, worst as worst_codes
 from meas.settling import final_from_window, lsb_from_windows, settle_time
 from meas.waveform import read_wrdata, sample_file
@@ -28,29 +27,6 @@ def colour(corner):
     return COLOURS.get(corner, "tab:gray")
 
 
-def bench_post(config, bench):
-    """Arguments of a bench's post line in the configuration or the files it includes."""
-    data = load_toml(config)
-    for row in data.get("bench", []):
-        if row.get("name") == bench:
-            if "post" not in row:
-                raise MeasurementError(f"{config}: bench {bench} has no post line")
-            return first_command(row["post"])
-    raise MeasurementError(f"{config}: no bench named {bench}")
-
-
-def first_command(line):
-    """Words of the first command of a shell line, up to a ';', '&&' or '||'."""
-    lexer = shlex.shlex(line, posix=True, punctuation_chars=";&|")
-    lexer.whitespace_split = True
-    words = []
-    for word in lexer:
-        if word in (";", "&&", "||", "|"):
-            break
-        words.append(word)
-    return words
-
-
 def post_options(words):
     parser = argparse.ArgumentParser(add_help=False)
     parser.add_argument("--edge", type=spice_number, action="append", default=[])
@@ -58,7 +34,7 @@ def post_options(words):
     parser.add_argument("--final-at", type=spice_number, action="append", default=[])
     parser.add_argument("--band-lsb", type=float)
     parser.add_argument("--lsb-windows", type=spice_number, nargs=4)
-    parser.add_argument("--samples", type=int, default=10)
+    parser.add_argument("--still-for", type=spice_number, default=10e-9)
     parser.add_argument("--first-edge-after", type=spice_number)
     options, _ = parser.parse_known_args(words)
     return options
@@ -156,11 +132,11 @@ def step_figure(run, config, specs, values, path):
     for corner in corners:
         t, vectors = read_wrdata(os.path.join(run, "spec", "step", corner, "step.txt"))
         out = vectors[0]
-        lsb = lsb_from_windows(t, out, *options.lsb_windows, samples=options.samples)
+        lsb = lsb_from_windows(t, out, *options.lsb_windows, span=options.still_for, band_lsb=options.band_lsb)
         band = options.band_lsb * lsb
         longest = 0.0
         for column, (edge, end) in enumerate(zip(options.edge, options.window_end)):
-            final = final_from_window(t, out, edge, end, options.samples, band)
+            final = final_from_window(t, out, edge, end, options.still_for, band)
             settle = settle_time(t, out, edge, final, band, end=end)
             longest = max(longest, settle)
             shown = (t >= edge - 5e-9) & (t <= edge + span)
@@ -214,7 +190,7 @@ def wake_figure(run, config, specs, values, path):
     for corner in corners:
         t, vectors = read_wrdata(os.path.join(run, "spec", "wake", corner, "wake.txt"))
         out = vectors[0]
-        lsb = lsb_from_windows(t, out, *options.lsb_windows, samples=options.samples)
+        lsb = lsb_from_windows(t, out, *options.lsb_windows, span=options.still_for, band_lsb=options.band_lsb)
         band = options.band_lsb * lsb
         if not t[0] <= final_at <= t[-1]:
             raise MeasurementError(f"final value at {final_at:g} s is outside the wake record at {corner}")

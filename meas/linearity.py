@@ -14,7 +14,7 @@ from collections import namedtuple
 
 import numpy as np
 
-from meas import CODES, MeasurementError, locate, spice_number
+from meas import CODES, MeasurementError, locate, spice_number, text_lines
 from meas.solution import check_log
 from meas.waveform import read_wrdata, sample_file
 
@@ -120,11 +120,10 @@ def worst(inl, dnl):
 
 
 def data_lines(path):
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split("#", 1)[0].split()
-            if fields:
-                yield number, line.strip(), fields
+    for number, line in enumerate(text_lines(path), 1):
+        fields = line.split("#", 1)[0].split()
+        if fields:
+            yield number, line.strip(), fields
 
 
 def read_ramp(path):

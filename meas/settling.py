@@ -61,38 +61,64 @@ def settle_time(t, v, t_edge, final, band, end=None):
     return times[last] + fraction * (times[last + 1] - times[last]) - t_edge
 
 
-def final_from_window(t, v, t_edge, window_end, samples=10, band=None):
-    """Mean of the last samples between t_edge and window_end.
+def final_from_window(t, v, t_edge, window_end, span=10e-9, band=None):
+    """Time average of v over the span before window_end.
 
-    With a band given, those samples must all lie within it of their mean.
-    A window cut short of settling would otherwise pass, because its own
-    tail sets the final value.
+    With a band given, v must stay within it of that average over the whole
+    span. A window cut short of settling would otherwise pass, because its
+    own tail sets the final value.
     """
     t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if not span > 0:
+        raise MeasurementError(f"span of {span:g} s is not positive")
     t_edge, window_end = window(t, t_edge, window_end)
-    picked = np.nonzero((t > t_edge) & (t <= window_end))[0]
-    if len(picked) < samples:
+    start = window_end - span
+    if start < t_edge:
         raise MeasurementError(
-            f"{len(picked)} samples between {t_edge:g} s and {window_end:g} s, "
-            f"{samples} needed for the final value")
-    tail = np.asarray(v, dtype=float)[picked[-samples:]]
-    final = float(np.mean(tail))
-    if band is not None and np.max(np.abs(tail - final)) > band:
+            f"window from {t_edge:g} s to {window_end:g} s is shorter than the span of {span:g} s")
+
+    inner = (t > start) & (t < window_end)
+    if np.count_nonzero(inner) < 2:
         raise MeasurementError(
-            f"output still moves by {np.ptp(tail):.3g} over the last {samples} samples "
+            f"{np.count_nonzero(inner)} samples between {start:g} s and {window_end:g} s, "
+            f"too few to judge the final value")
+    times = np.concatenate(([start], t[inner], [window_end]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inner], [np.interp(window_end, t, v)]))
+    final = float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / span)
+
+    if band is not None and np.max(np.abs(values - final)) > band:
+        raise MeasurementError(
+            f"output still moves by {np.ptp(values):.3g} over the {span * 1e9:.3g} ns "
             f"before {window_end:g} s, more than the band of {band:.3g}")
     return final
 
 
-def lsb_from_windows(t, v, start0, end0, start255, end255, samples=10):
-    """LSB from the settled levels of code 0 and code 255 in one record."""
-    bottom = final_from_window(t, v, start0, end0, samples)
-    top = final_from_window(t, v, start255, end255, samples)
+def lsb_from_windows(t, v, start0, end0, start255, end255, span=10e-9, band_lsb=None):
+    """LSB from the settled levels of code 0 and code 255 in one record.
+
+    With band_lsb given, both levels must stay within that many of the LSB
+    found over their spans.
+    """
+    bottom = final_from_window(t, v, start0, end0, span)
+    top = final_from_window(t, v, start255, end255, span)
     lsb = (top - bottom) / 255
     if not lsb > 0:
         raise MeasurementError(
             f"code 255 settles at {top:.6g}, not above code 0 at {bottom:.6g}")
+    if band_lsb is not None:
+        final_from_window(t, v, start0, end0, span, band_lsb * lsb)
+        final_from_window(t, v, start255, end255, span, band_lsb * lsb)
     return lsb
+
+
+def check_band(t, v, t_edge, final, band):
+    """Refuse a band that the step never leaves."""
+    t_edge, _ = window(t, t_edge)
+    step = abs(final - float(np.interp(t_edge, t, v)))
+    if not band < step:
+        raise MeasurementError(
+            f"band of {band:.3g} is not narrower than the step of {step:.3g} at {t_edge:g} s")
 
 
 def settle_worst(times):
@@ -120,8 +146,9 @@ def main(argv=None):
     lsb.add_argument("--lsb-windows", type=spice_number, nargs=4,
                      metavar=("START0", "END0", "START255", "END255"),
                      help="windows settled at codes 0 and 255 in the same record; LSB is their difference over 255")
-    parser.add_argument("--samples", type=int, default=10,
-                        help="samples averaged for the final value before --window-end")
+    parser.add_argument("--still-for", type=spice_number, default=10e-9,
+                        help="span before each window end over which the output is averaged for its final "
+                             "value and must stay within the band (default 10n)")
     parser.add_argument("--name", default="settle_ns")
     args = parser.parse_args(argv)
 
@@ -130,14 +157,18 @@ def main(argv=None):
         parser.error(f"{len(args.edge)} --edge but {len(ends)} window ends")
 
     try:
+        if not args.band_lsb > 0:
+            raise MeasurementError(f"band of {args.band_lsb:g} LSB is not positive")
         t, vectors = read_wrdata(locate(args.wrdata))
         out = vectors[0]
         if args.lsb_from:
             _, lsb = ordered_ramp(*read_ramp(locate(args.lsb_from)))
         elif args.lsb_windows:
-            lsb = lsb_from_windows(t, out, *args.lsb_windows, samples=args.samples)
+            lsb = lsb_from_windows(t, out, *args.lsb_windows, span=args.still_for, band_lsb=args.band_lsb)
         else:
             lsb = args.lsb
+        if not lsb > 0:
+            raise MeasurementError(f"LSB of {lsb:g} V is not positive")
         band = args.band_lsb * lsb
 
         times = []
@@ -147,7 +178,8 @@ def main(argv=None):
                     raise MeasurementError(f"final value at {end:g} s is outside the record")
                 final = float(np.interp(end, t, out))
             else:
-                final = final_from_window(t, out, edge, end, args.samples, band)
+                final = final_from_window(t, out, edge, end, args.still_for, band)
+            check_band(t, out, edge, final, band)
             times.append(settle_time(t, out, edge, final, band, end=end))
         longest, _ = settle_worst(times)
     except (MeasurementError, OSError) as error:

@@ -8,7 +8,7 @@ import argparse
 import re
 import sys
 
-from meas import MeasurementError, locate
+from meas import MeasurementError, locate, text_lines
 
 FALLBACK = "Transient op started"
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)$", re.IGNORECASE)
@@ -16,8 +16,7 @@ FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d
 
 def check_log(path):
     """Raise unless the ngspice log shows analyses and no transient fallback."""
-    with open(path) as handle:
-        lines = handle.read().splitlines()
+    lines = text_lines(path)
     fallbacks = [number for number, line in enumerate(lines, 1) if FALLBACK in line]
     if fallbacks:
         where = ", ".join(str(number) for number in fallbacks[:5])
@@ -31,15 +30,14 @@ def check_log(path):
 def read_figures(path):
     """The name = value lines of a figures file, each checked; # starts a comment."""
     figures = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            line = line.split("#", 1)[0].strip()
-            if not line:
-                continue
-            match = FIGURE.match(line)
-            if not match:
-                raise MeasurementError(f"{path}:{number}: cannot read {line!r}")
-            figures.append((match.group(1), float(match.group(2))))
+    for number, line in enumerate(text_lines(path), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        match = FIGURE.match(line)
+        if not match:
+            raise MeasurementError(f"{path}:{number}: cannot read {line!r}")
+        figures.append((match.group(1), float(match.group(2))))
     if not figures:
         raise MeasurementError(f"{path}: no figures")
     return figures

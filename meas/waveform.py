@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from meas import CODES, MeasurementError, locate, spice_number
+from meas import CODES, MeasurementError, locate, spice_number, text_lines
 
 
 def is_number(token):
@@ -25,27 +25,26 @@ def read_wrdata(path, count=None):
     """
     rows = []
     width = None
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields or fields[0].startswith("#"):
-                continue
+    for number, line in enumerate(text_lines(path), 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
 
-            # vector names of wr_vecnames
-            if not rows and width is None and not any(is_number(field) for field in fields):
-                width = len(fields)
-                continue
+        # vector names of wr_vecnames
+        if not rows and width is None and not any(is_number(field) for field in fields):
+            width = len(fields)
+            continue
 
-            try:
-                row = [float(field) for field in fields]
-            except ValueError:
-                raise MeasurementError(f"{path}:{number}: not numeric: {line.strip()!r}") from None
-            if width is None:
-                width = len(row)
-            if len(row) != width:
-                raise MeasurementError(
-                    f"{path}:{number}: {len(row)} columns where the file has {width}")
-            rows.append(row)
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not numeric: {line.strip()!r}") from None
+        if width is None:
+            width = len(row)
+        if len(row) != width:
+            raise MeasurementError(
+                f"{path}:{number}: {len(row)} columns where the file has {width}")
+        rows.append(row)
 
     if not rows:
         raise MeasurementError(f"{path}: no data")

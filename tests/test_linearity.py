@@ -243,3 +243,23 @@ def test_bad_path_files(cases, capsys, name, reason):
     output = capsys.readouterr()
     assert output.out == ""
     assert reason in output.err
+
+
+@pytest.mark.parametrize("command", ["ramp", "segments", "sweep", "waveform"])
+def test_binary_input_is_refused(tmp_path, capsys, command):
+    binary = tmp_path / "ramp.gz"
+    binary.write_bytes(b"\x1f\x8b\x08\x00" + bytes(range(256)))
+    extra = ["--first-edge-after", "490n"] if command == "waveform" else []
+    assert main([command, str(binary), *extra]) != 0
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "not a text file" in output.err
+
+
+def test_binary_input_from_the_shell(tmp_path):
+    binary = tmp_path / "ramp.txt"
+    binary.write_bytes(b"0 0.1\n1 \xff\xfe\n")
+    result = run_module("meas.linearity", "waveform", str(binary), "--first-edge-after", "490n")
+    assert result.returncode != 0
+    assert "Traceback" not in result.stderr
+    assert "not a text file, byte 8" in result.stderr

@@ -150,12 +150,14 @@ def settling_cases():
     single = np.round(np.arange(0, 1001) * 0.1e-9, 15)
     two = np.round(np.arange(0, 2001) * 0.2e-9, 15)
     unsettled = np.round(np.arange(0, 201) * 0.1e-9, 15)
+    long = np.round(np.arange(0, 3001) * 0.1e-9, 15)
     return {
         "settle_step.txt": wrdata_text(single, [steps(single, [(10e-9, 4e-9)])]),
         "settle_two.txt": wrdata_text(two, [steps(two, [(20e-9, 3e-9), (200e-9, 6e-9)])]),
         "settle_two_reversed.txt": wrdata_text(
             two, [steps(two, [(20e-9, 6e-9), (200e-9, 3e-9)])]),
         "settle_unsettled.txt": wrdata_text(unsettled, [steps(unsettled, [(10e-9, 4e-9)])]),
+        "settle_tau5.txt": wrdata_text(long, [steps(long, [(100e-9, 5e-9)])]),
     }
 
 

@@ -1,0 +1,1 @@
+include = ["tests/cases/datasheet.toml", "tests/cases/datasheet_corners.toml"]

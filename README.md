@@ -33,7 +33,7 @@ ramp_core (the unit array, the switch pairs and the follower) is drawn by layout
 
 ## Results
 
-Figures from `.ci/run` (`make check`) on a clean clone of commit 8ae8fba, with an empty HOME. That run ended SIGNOFF PASS for felspar_ramp and SIGNOFF PASS for ramp_core. Every transistor bench simulates ramp_core from its capacitance-only extraction and ramp_bias, ramp_output and the drivers from their schematics with estimated wire loads. The corners are tt; ss_hot and ss_cold at 1.08 V, 85 C and -20 C with wcs passives; ff_hot at 1.32 V and 85 C with bcs passives. The segment rows take the worst of 30 fixed-seed mismatch samples, the model row the worst of 3.
+Figures from `.ci/run` (`make check`) on a clean clone of commit 8ae8fba, with an empty HOME. That run ended SIGNOFF PASS for felspar_ramp and SIGNOFF PASS for ramp_core. Every transistor bench simulates ramp_core from its capacitance-only extraction and ramp_bias, ramp_output and the drivers from their schematics with estimated wire loads. The corners are tt; ss_hot and ss_cold at 1.08 V, 85 C and -20 C with wcs passives; ff_hot at 1.32 V and 85 C with bcs passives. The segment rows take the worst of 30 fixed-seed mismatch samples, the model row the worst of 3, at tt as at the other corners, and the datasheet's typical column takes the same statistic.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|---|
@@ -70,9 +70,26 @@ The project needs the `signoff` command, installed on the machine and described 
 
 The test command is `make check`: the measurement tests, then `signoff run` whole on each configuration in signoff/. `.ci/run` installs what it needs, runs it, and prints its wall and CPU time.
 
-## Use
+## Tools
 
-On a fresh machine with the kit (PDK_ROOT), ngspice, Icarus, KLayout's Python module and signoff:
+`make test` needs the first three lines of the table below, and `make check` needs all of them, because every bench simulates ramp_core from its extraction and the sign-off of the drawn core runs DRC and LVS. The versions are those of the machine on which the runs quoted here were made, as each tool reports its own.
+
+| tool | version | used for |
+|---|---|---|
+| GNU Make | 4.4.1 | every target |
+| Python | 3.11.7, with numpy 2.4.6, pytest 9.2.0 and matplotlib 3.11.2 | the measurements, their tests and the plots; `make python` installs the three packages where they are missing |
+| Icarus Verilog (iverilog, vvp) | 13.0 | the logic for d_cosim, the model benches, the logic's testbenches and the switching activity of the power figure |
+| signoff | 1.6c | `signoff run` and `signoff sim` |
+| ngspice | 45, built with KLU, OSDI and XSPICE | every bench; d_cosim runs the logic in Icarus through its ivlng library |
+| IHP SG13G2 kit | the open PDK in PDK_ROOT (/opt/pdk), which reports no version; the last entry of its changelog is dated 2024-10-14 | device models (PSP 103 through OSDI), standard cells, PCells, DRC deck |
+| KLayout and its Python module | 0.30.8, module 0.30.12 in PYTHON_EXE | `make layout` (the module) and DRC of the drawn core |
+| Magic | 8.3.629 | extraction of ramp_core, which every bench simulates |
+| Netgen | 1.5.321 | LVS of ramp_core |
+| Yosys | 0.69 | synthesis in the flow bench and `make reset-gate` |
+| OpenROAD | 26Q2 | the flow bench, with OpenROAD Flow Scripts in FLOW_HOME (/opt/orfs/flow) |
+| OpenSTA (sta) | 3.1.0 | the power of the decoder and register in the ramp bench |
+
+## Use
 
     make test       # the measurement tests, installing numpy, pytest and matplotlib where missing
     make ramp       # the whole circuit at tt: a full 20 MS/s ramp, its INL, DNL and power, and build/ramp_tt.png
@@ -82,11 +99,37 @@ On a fresh machine with the kit (PDK_ROOT), ngspice, Icarus, KLayout's Python mo
     make interface  # the latch drivers' clock load, insertion delay, set-up and hold at five corners
     make model-linearity  # segment INL and DNL through the real-number model, 30 samples at each corner
     make noise      # the output noise estimate from .noise at codes 0, 128 and 255
+    make supply-rejection  # the rejection of VDDA and VDDD ripple at OUT from .ac, at the four corners
     make output-stage  # the output stage alone under mismatch, and the headroom of every follower and output-stage device
     make linearity-budget RUN=build/signoff/felspar_ramp  # segment INL split into array, M5 copy and output stage by corner
     make datasheet RUN=build/signoff/felspar_ramp COMMIT=... RUN_COMMAND=...  # the datasheet's tables, model linearity and plots from a run
 
-`make ramp` prints a line each time the code's four MSBs change, taken from the run log while ngspice runs.
+`make datasheet` rewrites the parts of doc/datasheet.rst that lie between the markers `.. generated NAME` and `.. end of generated NAME`, from the sign-off run folders in RUN and CORE_RUN and from the `make supply-rejection` run in SUPPLY_REJECTION_RUN (build/supply-rejection by default). It writes nothing when any part cannot be made, for example when the run holds no IREF level from the wake_gap bench.
+
+### What make ramp writes
+
+`make ramp` runs the ramp bench at tt with `signoff sim` and writes the following.
+
+| path | contents |
+|---|---|
+| build/signoff/felspar_ramp.sim.ramp/spec/ramp/tt/ | the run folder: the deck (run.sp), the netlist of the blocks with the extracted core (cells.spice), the ngspice log (run.log), the waveform of OUT and CLK (ramp.txt, wrdata columns t, OUT, t, CLK), the post-processing figures (post.log), and the Icarus run and OpenSTA log of the logic's power (ramp_logic_activity.*, logic_power.log) |
+| build/signoff/felspar_ramp.sim.ramp/spec/ | table.md and values.csv, the rows that the run feeds, judged against their limits |
+| build/ramp_tt.log | everything that `signoff sim` printed |
+| build/ramp_tt.txt | the sampled ramp, a line for each code with its level at OUT in V |
+| build/ramp_tt.png | the ramp with its INL and DNL |
+
+It prints these kinds of line, in this order.
+
+| line | meaning |
+|---|---|
+| `ramp_logic: code 16 taken at 1275 ns` | progress, from the logic in Icarus, each time the four MSBs of the code that the register takes change, so every sixteen codes of the ramp and once more when it returns to code 0; the time is simulated time |
+| `ramp tt: analog=..., digital=..., ...` | every figure of the run, as `signoff sim` prints it once ngspice and the post step have ended |
+| `analog=` | the average current of the VDDA source from 500 ns to 13.3 us, in A; it is negative because ngspice counts a source's current from its positive terminal through the source |
+| `digital=` | the same for the VDDD source, which feeds the latch drivers, the clock tree and the line buffers, and not the decoder and register |
+| `power_vdda_mw=`, `power_vddd_mw=`, `power_blocks_mw=` | those two currents times their supply voltages in mW, and their sum |
+| `inl_lsb=`, `dnl_lsb=` | the worst INL and DNL of the sampled ramp by the endpoint fit, each code read 1 ns before the falling clock edge that ends it |
+| `power_logic_mw=`, `power_mw=` | the decoder and register from OpenSTA with the ramp's switching activity, and the total active power |
+| `row power, met ...` | one line for each row that the bench feeds (power, ramp_inl, ramp_dnl), with its limit and where it binds |
 
 | folder | contents |
 |---|---|
