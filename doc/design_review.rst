@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by hand calculation against the kit's process figures. A second review of the plan added two more cases (S1, S2), a review of the first cut, run on its schematic at every corner, added eight (C1 to C8), and a review of the landed design, on scratch decks of its output stage with 30 seeds, added four (T1 to T4). Each case that held is listed with its severity, the fix now in the design (or the reason for none) and the bench or run of this project that covers it.
+The plan was reviewed before any circuit existed, by hand calculation against the kit's process figures. A second review of the plan added two more cases (S1, S2), a review of the first cut, run on its schematic at every corner, added eight (C1 to C8), and a review of the landed design, on scratch decks of its output stage with 30 seeds, added four (T1 to T4). A review of the design after those fixes, on fresh clones and scratch decks, added four more (T5 to T8). Each case that held is listed with its severity, the fix now in the design (or the reason for none) and the bench or run of this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -45,7 +45,7 @@ The plan was reviewed before any circuit existed, by hand calculation against th
    * - R7
      - ss_hot, wake at code 128: a fixed gate-charge pulse lands VBP up to 80 mV off.
      - medium
-     - For about 100 ns after power-down is released, helper diodes ten times the replica (VBP) and ten times the unit (VBPF), at their own lengths and current densities, land both lines on the corner's own level. IREF comes from its own supply in every bench.
+     - For about 100 ns after power-down is released, helper diodes ten times the replica (VBP) and ten times the unit (VBPF), at their own lengths and current densities, land both lines on the corner's own level. IREF comes from a PMOS cascode source on a rail of its own in every bench.
      - wake bench at every corner; sleep bench
    * - R8
      - every corner: 13 us does not hold 256 codes after the latency and the wake-up.
@@ -142,3 +142,23 @@ The plan was reviewed before any circuit existed, by hand calculation against th
      - high
      - The ramp bench adds the logic's power from OpenSTA on the routed netlist, with the switching activity of the ramp's own stimulus from an Icarus run of that netlist (meas.logic_power). The halved M5 branch pays for it.
      - power row (power_mw, with power_vdda_mw, power_vddd_mw and power_logic_mw printed beside it)
+   * - T5
+     - tt, model row: the model took its segment currents and seventeen path points from static holds of the netlist of the ramp it was compared with, so it equalled that ramp at those codes by construction, and its summing-node impedance was typed in from an old run.
+     - medium
+     - The model bench runs the segments, buffer and output_path benches of its sample beside the whole ramp and builds the model from them alone, through the function that make model-linearity and the datasheet use. The analog blocks come first in felspar_ramp, so the block decks and the ramp share the seed's mismatch draw, and the bench fails when their code-0 levels differ.
+     - model row and its fault (the 1-unit line taken round the register)
+   * - T6
+     - power-down at every corner: X, GX, G3, SUM, node_1, node_3 and several stack midpoints were held only by off devices, and the wake row starts from the power-down operating point, as after an infinite sleep.
+     - medium
+     - Every stack midpoint of ramp_bias and ramp_output has a pull to a rail in power-down. The nodes inside the drawn core have none yet (listed in signoff/pending). A wake bench after code 255 and a 2 us gap stands beside the locked wake row.
+     - wake_after_gap row at every corner; sleep and wake rows
+   * - T7
+     - ss_cold: two stacked diodes put IREF at 0.900 V, too high for a cascoded PMOS source on a 1.08 V rail.
+     - medium
+     - The pin is one diode, and the cascode line of the VBP and VBPF sinks comes from a branch of its own, fed by a PMOS mirror from a sink on the pin. Every bench feeds IREF from a PMOS cascode source on a 1.08 V rail.
+     - iref_level row at every corner (at most 0.7 V); every bench through the supplies include
+   * - T8
+     - a first-order step with tau 5 ns: meas.settling with a short window took its final value from ten samples and printed 19.08 ns against 31.17 ns, and 0 ns with a band wider than the step.
+     - low
+     - The final value must stay within the band over a span of time, and a band wider than the step or an LSB that is not positive is refused. meas.linearity refuses a file it cannot decode.
+     - tests/test_settling.py and tests/test_linearity.py on records whose answer is known

@@ -735,3 +735,85 @@ Linearity budget after the change
      - 1
 
 The array alone holds 0.22 to 0.27 LSB worst of 30, as before. Against the CI run of commit 445ff66 in Linearity budget above, the output stage's bow sigma fell from 0.18 to 0.25 LSB to 0.13 to 0.17, the path's mean bow from -0.11 to -0.33 LSB to -0.08 to -0.01, and the segment INL from 0.93 to 1.105 LSB to 0.47 to 0.52 LSB worst. The stretch row (0.5 LSB) is missed in 6 of the 120 samples, with sample 25 worst at tt, ss_hot and ss_cold.
+
+Reference, power-down paths and the model from block benches
+=============================================================
+
+The entries below were met between commits a4a05f1 and b36a5e7, with `signoff sim` on the extracted core and the schematic bias, output stage and drivers, on scratch copies of the tree, at tt unless a corner is named. The model bench now builds the model from the segments, buffer and output_path benches of the sample that it compares, run one after another beside the whole ramp in a second ngspice process.
+
+Reference pin above the headroom of a bench source
+--------------------------------------------------
+The reference was two VBNS units stacked as diodes, so IREF sat two gate-source voltages up: 0.900 V at ss_cold, 0.766 V at tt and 0.624 V at ff_hot. A cascoded PMOS source on a 1.08 V rail keeps its 10 uA within 1 % only up to about 0.78 V, so it could not feed the pin at ss_cold. The pin is now the reference diode itself (two VBNS units, drain on gate), at 0.361 V at tt, 0.426 V at ss_cold, 0.385 V at ss_hot and 0.293 V at ff_hot (wake_gap.iref_v, `signoff sim signoff/felspar_ramp.toml wake_gap` at each corner). The sinks that set VBP and VBPF keep their cascodes, whose gate line now comes from two units in series at the reference's density, fed at 3.7 uA by a PMOS mirror from a sink on the pin. Their units therefore sit at the diode's own drain voltage, as before, and the replica currents relative to IREF moved by less than 0.1 % at tt, ss_cold and ff_hot (operating point of the sleep deck in run mode). The gate line is joined to the pin in power-down, where the mirror is off. The benches feed IREF from a PMOS cascode source on a 1.08 V rail in benches/supplies.inc, which keeps 10 uA within 1 % up to 0.795 V at tt, 0.815 V at ss_cold, 0.770 V at ss_hot and 0.780 V at ff_hot (a DC sweep of the source alone).
+
+A wide-swing input was tried first, with the pin on the gate of the reference units and a cascode above them. The units then sat at 0.18 to 0.21 V instead of their own gate-source voltage, and to carry 10 uA their gate rose by 5 to 8 mV. Every VBNS sink without a cascode took 5 to 10 % more current, the VBPC sink among them, and the level-shift sink in the drawn core moved X up to where Ib nears triode at ss_cold. On a scratch copy of the ss_cold wake deck the output was still 1.4 LSB off 400 ns after the release, against a settled output at 200 ns on the tree before the change. With the cascode line fed from a VBPF unit, and rep_d and vbpf_d pulled to VDDA in power-down, the line fell to 30 mV at the start of the wake pulse, because VBPF still sits at VDDA then, and VBP undershot to 0.39 V. The wake-up at ss_cold took 415 ns (`signoff sim signoff/felspar_ramp.toml wake --corner ss_cold`).
+
+Power-down levels
+-----------------
+In power-down several nodes were held only by off devices. The replica source drain (rep_s) is now pulled to VDDA, and the foot of the VBN replica (vbn_s), the diode node of the VBNF replica (vbnf_r), VBNOC, the keeper midpoints of both wake helpers (help_pk_mid, help_fk_mid) and six stack midpoints of the output stage (sink_low, shift_mid, bias_p_mid, bias_pc_mid, tail_mid, load_in_low) are pulled to VSS. The inner node of the wake NAND (wake_m) goes to VDDA. The reference stays alive from its bench source, and the drains of the cascoded replica sinks (rep_d, vbpf_d) are held by their cascodes, which carry the sinks' leakage. The sleep current at ff_hot moved from 1.48 to 1.50 uA. At every corner, ss_cold included, a sleep run took 35 to 39 s and a wake run 242 to 271 s (`signoff sim signoff/felspar_ramp.toml sleep --corner C -j 1`, and the same for wake).
+
+Three more paths were tried and dropped. Pulling rep_d and vbpf_d to VDDA left the sinks to pull them down at the release, and through the gate capacitance of the cascodes the cascode line fell with them (the 415 ns wake-up above). Pulling VBPC to VSS, with its branch opened at the top, turned the array cascodes on, but node_s only fell from VDDA to 0.16 V at tt while node_c stayed at 17 mV, because a PMOS cannot pull a node below its threshold. Raising VBN, VBNF and VBNC in power-down, with each replica opened at its foot, tied SUM, node_1 and node_3 to X at 1.8 mV, but the three foot switches with VDDA across them raised the sleep current at ff_hot from 1.50 to 3.91 uA (operating point of the sleep deck).
+
+The nodes of the drawn core still have no path in power-down: node_s and node_c of every cell, DUMP, SUM, node_1, node_3, node_5 and node_5c. Every device around node_s and node_c is a PMOS, and DUMP reaches VSS only through its diode, while the latch drivers hold the dump switches on in reset. The follower nodes reach a held node only through M1, M1c, M3c and M5c, whose gate lines are diode replicas. A path for these nodes needs devices inside the drawn core.
+
+Wake-up after a short sleep
+---------------------------
+The wake row starts from the power-down operating point, as after an infinite sleep. Between rows the sleep lasts microseconds, so the wake_gap bench holds code 255 until it settles, then PD high and RST_N low for 2 us, and releases both with code 128 waiting. The output came within 1 LSB of its value 500 ns after the release in 201.6 ns at tt, 247.5 ns at ss_hot, 167.1 ns at ss_cold and 240.4 ns at ff_hot, with runs of 247 to 262 s (`signoff sim signoff/felspar_ramp.toml wake_gap --corner C -j 1`).
+
+At the crossings of benches/crossings.toml (`signoff sim benches/crossings.toml wake_gap --corner C -j 1`) the same bench gave 209.9 ns at ff_low_hot and 234.5 ns at ss_high_cold, but 305.8 ns at ss_bcs_hot and 301.7 ns at ff_wcs_cold, where the output approaches its final value from below with a time constant near 80 ns. The wake bench misses there too, on this tree (304.9 ns at ss_bcs_hot and 316.2 ns at ff_wcs_cold) and on the tree before the reference change (303.8 ns at ss_bcs_hot and 315.5 ns at ff_wcs_cold), so the tail comes with passives that run against the transistors and not with the short sleep. It was not traced further.
+
+Block benches and the ramp drew different mismatch
+--------------------------------------------------
+ngspice draws the kit's mismatch instance by instance in netlist order. The ramp bench drives CLK, PD, RST_N and the code pins through eleven kit cells placed ahead of xdut, and felspar_ramp placed the line buffers, the clock tree and the latch drivers ahead of the analog blocks, while the segments, buffer and output_path decks place ramp_bias, ramp_core and ramp_output first. A 560 ns copy of the model bench's ramp deck of sample 1 with the old order gave IOUT at code 0 of 45.245 uA and OUT of 0.10244 V, against 52.004 uA and 0.12248 V in the segments and output_path benches of the same seed (65 LSB and 10 LSB apart). The analog blocks are now the first instances of felspar_ramp, and the model bench places xdut ahead of the bench's own kit cells. The same copy then gave 52.003 uA and 0.12259 V, as the whole ramp of `signoff sim signoff/felspar_ramp.toml model --corner tt --samples 3 -j 3` does. The order moves no figure of a run without mismatch, and none of the segments, buffer or output_path benches, which do not include the top. It gives the analog devices other draws in every whole-circuit deck (ramp, step, wake, sleep) run under mismatch, which the model row alone does among the rows. The bench refuses a ramp whose IOUT or OUT at code 0 differs from the block benches by more than 0.5 LSB, and the model's parameters refuse an output_path run whose IOUT at code 0 differs from the segments bench's by more than 0.01 LSB. The ramp is read 1 ns before code 1 reaches the pins, 399 ns after the wake-up, and in that run it was 0.029 to 0.057 LSB below at IOUT and 0.005 to 0.073 LSB above at OUT, where the wake-up has not quite settled.
+
+Copy current bends with code
+----------------------------
+The segments bench reads each cell alone, and the output stage sees the sum only through the M5 copy. In `signoff sim signoff/felspar_ramp.toml segments --corner tt --samples 2` the copy's IOUT at codes 64, 128, 192 and 255 fell short of the summed cell currents by 0.02, 0.11, 0.27 and 0.51 LSB in sample 2, and stayed within 0.02 LSB of them in sample 1. A sweep of the output stage alone therefore cannot give the ramp. The output_path bench sweeps a sink beside the core held at code 0 and gives OUT against IOUT. Each of its levels is moved onto the scale of the summed cell currents by model/params.py, through the polynomial in IOUT of the segments bench's shortfall at its five path codes. Through that mapping the output_path sweep reproduced the segments bench's OUT at its five codes to within 0.0006 LSB in both samples, and the model's codes lay within 0.011 LSB of the transistor ramp's at every code from 5 to 254 in the three samples of the model row.
+
+Code 255 read short of its static level
+---------------------------------------
+In the model row (`signoff sim signoff/felspar_ramp.toml model --corner tt --samples 3 -j 3`) the worst difference lies at codes 251 to 253 (0.069, 0.072 and 0.074 LSB) and is a tilt of the endpoint fit: the ramp reads code 255 0.066 to 0.074 LSB below the model, which equals the static transfer there, while every code from 5 to 254 agrees within 0.011 LSB. IOUT itself is 0.064 LSB short at code 255 in sample 1. At code 255 no cell is steered into the dump node, whose NMOS load then carries no current. A scratch transient of the three blocks of sample 1 stepped from code 253 to 254 and 255 showed the dump node fall from 0.166 V to 0.114 V 49 ns after the last step and to 0.063 V after 299 ns, with IOUT 0.054 LSB below its 299 ns value at 49 ns. The step from 253 to 254 left 0.007 LSB. Holding the code pins at 255 after the last code, as the model's testbench does, changed the three figures by less than 0.001 LSB. The model is static and cannot follow this tail, which takes a third of the row's limit. A standing current in the dump load at code 255 has not been tried.
+
+Same-sample check tripped by the model fault
+--------------------------------------------
+The first cut compared IOUT and OUT at code 0 where the ramp reads code 0, 1 ns before the edge that ends it. Under tests/faults/lsb_line_skips_register.patch the 1-unit cell's line follows the CODE0 pin, so it is already on for code 1 there, and `signoff sim signoff/felspar_ramp.toml model --corner tt --samples 2 -j 2` on a patched copy stopped with "not one mismatch sample" (1.000 and 0.986 LSB at IOUT) and printed no error_lsb. The check now reads both 1 ns before code 1 reaches the pins, where the fault has not acted. The same run then gave error_lsb 2.05 and 1.99 LSB (worst at codes 3 and 1) with the same-sample readings of the unpatched run, and the row was missed as it must be.
+
+Settling judged on ten samples
+------------------------------
+A first-order step of 0.5 V with tau 5 ns at 100 ns, sampled every 0.1 ns (tests/cases/settle_tau5.txt), settles to 0.5 LSB in 31.17 ns by hand. With --window-end at 120 ns, meas.settling took the final value from the last ten samples, which span 0.9 ns and moved by less than the band, and printed 19.08 ns with exit 0. With --lsb 2 the band of 1 V was wider than the step, and it printed 0 ns. The final value is now the time average over a span before the window end (--still-for, 10 ns by default), over which the output must stay within the band, and a band not narrower than the step or an LSB that is not positive is refused. The LSB windows of the step and wake benches are held to the same band. The record and its tests are in tests/cases and tests/test_settling.py.
+
+The step bench now passes --still-for 10n and the wake bench --still-for 20n, the spans of the 200 samples at 50 ps and 0.1 ns that they passed before. Rerun on copies of the step and wake run folders of the CI run of d728e16, the wake-up figures were unchanged at all four corners, and the settling figures moved by at most 0.0009 ns (tt 31.5325 to 31.533 ns, ss_hot 38.3304 to 38.3313 ns, ff_hot 33.3105 to 33.3112 ns, ss_cold unchanged). The time average over 10 ns weighs the ends of the span by half and reaches 0.05 ns further back than the mean of 200 samples did, which moved the final values by at most 0.14 uV (0.00007 LSB) while the output still drifts slowly.
+
+Binary input to meas.linearity
+------------------------------
+A binary file given to meas.linearity stopped with a UnicodeDecodeError traceback. The readers of meas.linearity, meas.waveform and meas.solution now go through one function that refuses a file that does not decode or holds a NUL byte, with the file's name and the offending byte, and the command exits 1 (tests/test_linearity.py).
+
+Where the ramp bench's time goes
+--------------------------------
+ngspice's `rusage all` after a 2.5 us piece of the ramp deck at tt (the first 39 codes, run from the deck of the CI run of d728e16 with its options) gave 3500 time points, of which 305 were rejected, and 14479 Newton iterations, 4.1 a point, on 4654 equations. Of the 117 s of transient analysis, 102 s went to loading the matrix, 9 s to factoring it and 2.4 s to solving it. perf on the same piece put 63 % of the samples in psp103.osdi and 13 % in libm, most of it called from the PSP model, so the 953 MOS devices' evaluations make about three quarters of the time. libvvp, ivlng.vpi and digital.cm, the logic in Icarus and its bridges, took 0.03 %. The time points cluster at the clock edges: about 20 in each period in the nanosecond after the falling edge, where the switches move, and about 27 after the rising edge, where the clock tree and the line buffers switch while the output holds. tmax is not what limits the step, since 5 ns against 20 ns gave 3445 against 3500 points.
+
+The options were compared on that piece, each against a second run of the piece with the CI run's options, by the code values read 1 ns before each falling edge, in LSB of the full tt ramp, and by the mean supply currents from 500 ns to 2.45 us. The first run of the piece matched the CI run's own first 39 codes to 0.0000006 LSB. The times are wall times with the other runs of the machine beside them, which moved them by up to 15 % (the same deck took 122 s and 126 s), so the iteration counts are the firmer guide.
+
+==============================================  ==========  ===========  ========  ================  =========
+options (method=gear abstol=1e-10 throughout)   iterations  time points  time (s)  worst code (LSB)  VDDD mean
+==============================================  ==========  ===========  ========  ================  =========
+reltol=3e-4 xtrtol=20 (the CI run's)            14479       3500         122       0                 0
+the same with tmax 20 ns                        14569       3445         131       0.018
+the same with method=trap                       13248       3007         126       0.008             +2.3 %
+the same with vntol=1e-5                        14261       3500         147       0.00001           0.0 %
+reltol=1e-3 xtrtol=20                           11607       2789         117       0.0013            -0.06 %
+reltol=1e-3 xtrtol=20 klu                       11654       2789         113       0.0013            -0.06 %
+reltol=2e-3 xtrtol=20 klu                       11033       2473         101       0.0026            -8.5 %
+reltol=3e-4 xtrtol=100 klu                      11221       2593         100       0.0028            -9.8 %
+reltol=1e-3 xtrtol=100 klu                      10141       2144         94        0.0023            -7.1 %
+reltol=1e-3 xtrtol=1000 klu                     9832        1987         94        0.0029            -28 %
+==============================================  ==========  ===========  ========  ================  =========
+
+The VDDA mean current moved by less than 0.001 % in every row. KLU cut the factor time from about 9 s to 3 s. The looser trtol and reltol saved up to a third of the iterations and kept every code within 0.003 LSB, but they integrate the switching charge on VDDD with fewer points and lost 7 to 28 % of its mean current. reltol=1e-3 xtrtol=20 with KLU saved 20 % of the iterations and kept the VDDD current within 0.06 % on the piece, but failed on the whole ramp at ff_hot (below), so the ramp bench keeps its options. No option tried came near the factor of two, because the step is held down by the breakpoints at the clock edges and each point takes four to five iterations of the whole PSP netlist, whatever the tolerances.
+
+The schedule of the CI run of d728e16, read from the times of the files in its run folders, shows where the wall time goes. The spec rows start with the 120 segments samples and the buffer, loop, step, wake and sleep runs, in the order of the locked rows, and the four ramps start 8.4 minutes in and the three model samples 10.0 minutes in, each taking 15 to 16 minutes with the machine full, so the spec rows end at 25.4 minutes. The faults then run side by side, and signoff gives each of them an equal share of the cores for its whole run, 8 // 3 = 2 here. The reset fault ends at once and the bypass fault after 2.8 minutes on the loop row, while the fault on the model row runs its three samples two at a time, 11.1 and 11.7 minutes for the first two and 11.1 minutes for the third, and ends 22.3 minutes after the faults began. For most of that time six of the eight cores are idle.
+
+The whole ramp with reltol=1e-3 xtrtol=20 and KLU (`signoff sim signoff/felspar_ramp.toml ramp --corner tt` on the working tree, beside other runs) took 8.6 minutes and wrote 14301 time points against the CI run's 17506. Against the CI run of d728e16, no sampled code moved by more than 0.0013 LSB, the INL of no code by more than 0.0020 LSB and the DNL by more than 0.0015 LSB. The figures were INL 0.0714 LSB (0.0712 in CI), DNL 0.0636 LSB (0.0635) and power 0.87594 mW (0.87597), with 0.00567 mW on VDDD (0.00569).
+
+The fault on the model row, the 1-unit line taken from the CODE0 pin, shows from the first code of the ramp. The 2.5 us piece above with that line's buffer fed from CODE0 gave a DNL of -2.00 and +1.98 LSB in turn from code 1 on, against 0.016 LSB at most without the fault. A row on a short whole-circuit transient at tt would therefore catch it in a few minutes, where the model row takes three whole ramps.
+
+The same options at ss_cold gave INL 0.4323 LSB (0.4319 in CI), DNL 0.1330 LSB (0.1330) and power 0.75464 mW (0.75485), with the codes within 0.0018 LSB and the VDDD power 4.5 % low, in 8.3 minutes. At ff_hot the codes moved by up to 0.0045 LSB and the INL of one code by 0.0086 LSB against the CI run, past the 0.005 LSB that a change may move it, so the option line of benches/ramp.sp was left as it was. ss_hot was not run. KLU alone moved no code of the tt piece by more than 0.000002 LSB (107 s against 116 s on a scratch copy of the deck) and is the one change left to try on whole ramps.

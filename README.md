@@ -18,7 +18,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 | VDDA | supply | 1.08 to 1.32 V | bias, array, buffer, output stage |
 | VDDD | supply | 1.08 to 1.32 V | logic and latch drivers |
 | VSS | ground | 0 | one ground for both supplies |
-| IREF | in | about 0.77 V at tt | 10 uA sourced into the pin from the reference's own supply, in every mode |
+| IREF | in | about 0.36 V at tt, below 0.45 V at every corner | 10 uA sourced into the pin from the reference's own supply, in every mode |
 | PD | in | VDDD logic | power-down, active high |
 | RST_N | in | VDDD logic | resets the register to code 0 |
 | CLK | in | VDDD logic | 20 MHz; the code is taken on the rising edge and reaches the switches on the next falling edge |
@@ -32,6 +32,8 @@ ramp_core (the unit array, the switch pairs and the follower) is drawn by layout
 ![ramp_core layout](layout/ramp_core.png)
 
 ## Results
+
+The figures below are of the circuit before the reference and power-down change of commit a29ac82 (the IREF pin one diode up, and power-down paths for the stack midpoints of ramp_bias and ramp_output). The bring-up runs of that change, with `signoff sim` on each bench, are in doc/notes.rst (Reference, power-down paths and the model from block benches).
 
 Figures from `.ci/run` (`make check`) on a clean clone of commit 8ae8fba, with an empty HOME. That run ended SIGNOFF PASS for felspar_ramp and SIGNOFF PASS for ramp_core. Every transistor bench simulates ramp_core from its capacitance-only extraction and ramp_bias, ramp_output and the drivers from their schematics with estimated wire loads. The corners are tt; ss_hot and ss_cold at 1.08 V, 85 C and -20 C with wcs passives; ff_hot at 1.32 V and 85 C with bcs passives. The segment rows take the worst of 30 fixed-seed mismatch samples, the model row the worst of 3, at tt as at the other corners, and the datasheet's typical column takes the same statistic.
 
