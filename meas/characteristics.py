@@ -102,12 +102,18 @@ def load_toml(path):
         raise MeasurementError(f"{path}: {error}") from None
 
 
-def read_specs(config, root="."):
-    """Every [[spec]] row, the included files' first, as signoff reads them."""
+def load_with_includes(config):
+    """A configuration and the list of files that it includes."""
     data = load_toml(config)
     includes = data.get("include", [])
     if isinstance(includes, str):
         includes = [includes]
+    return data, includes
+
+
+def read_specs(config, root="."):
+    """Every [[spec]] row, the included files' first, as signoff reads them."""
+    data, includes = load_with_includes(config)
 
     specs = []
     for include in includes:
@@ -132,10 +138,7 @@ def read_specs(config, root="."):
 
 def read_corners(config, root="."):
     """Every [[corner]] of the configuration and its includes, the included files' first."""
-    data = load_toml(config)
-    includes = data.get("include", [])
-    if isinstance(includes, str):
-        includes = [includes]
+    data, includes = load_with_includes(config)
     corners = []
     for include in includes:
         corners += read_corners(Path(root) / include, root)
