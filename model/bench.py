@@ -1,4 +1,9 @@
-"""Model bench: the real-number model, built from the block benches, against a whole transistor ramp of the same sample."""
+"""Model bench: the real-number model, built from the block benches, against a transistor ramp of the same sample.
+
+With --codes N the transistor ramp stops after its first N codes, and the
+figure is the worst difference of the two over those codes, each level taken
+from its own code 0, in LSB of the model's whole ramp.
+"""
 
 import argparse
 import os
@@ -11,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from meas import CODES, MeasurementError
-from meas.linearity import inl_dnl, read_ramp
+from meas.linearity import inl_dnl, ordered_ramp, read_ramp
 from meas.solution import check_log
 from meas.waveform import falling_edges, ramp_from_waveform, read_wrdata
 from model.params import MICRO, parameters, read_blocks, same_draw, summed_currents, write
@@ -24,7 +29,15 @@ FIRST_EDGE_AFTER = 490e-9
 READ_BEFORE = 1e-9
 PD_RELEASE = 100e-9
 EDGE = 0.1e-9
-RAMP_STOP = FIRST_CODE + CODES * PERIOD + PERIOD + 5e-9
+
+
+def ramp_stop(codes):
+    """End of a transient that reads codes 0 to codes - 1."""
+    return FIRST_CODE + codes * PERIOD + PERIOD + 5e-9
+
+# a shortened ramp still reaches the 8-unit cell's first steering edge and the
+# carry into the first unary cell at code 16
+MIN_CODES = 17
 
 # block benches, run one after another beside the ramp
 BLOCKS = ("segments", "buffer", "output_path")
@@ -118,7 +131,7 @@ def code_source(bit, steps):
     return f"vcode{bit} code{bit}_source 0 pwl({' '.join(points)})"
 
 
-def ramp_deck(run_dir, root, header, netlist):
+def ramp_deck(run_dir, root, header, netlist, codes=CODES):
     """The ramp bench on the probed top, its circuit placed ahead of every bench-side kit cell."""
     top = run_dir / f"{TOP}.sp"
     top.write_text(probed_top(root))
@@ -145,7 +158,7 @@ def ramp_deck(run_dir, root, header, netlist):
 
     deck = run_dir / "ramp.sp"
     deck.write_text(
-        "model ramp: the whole circuit through every code, as the ramp bench drives it up to code 255\n"
+        f"model ramp: the whole circuit through codes 0 to {codes - 1}, as the ramp bench drives it\n"
         f".include {header}\n"
         f".include {netlist}\n"
         f"{body}\n"
@@ -154,7 +167,7 @@ def ramp_deck(run_dir, root, header, netlist):
         f"{options}\n"
         f"save {' '.join(VECTORS)}\n"
         f"shell cp {root}/build/rtl/ramp_logic.vvp .\n"
-        f"tran 1n {RAMP_STOP * 1e9:.0f}n 0 5n\n"
+        f"tran 1n {ramp_stop(codes) * 1e9:.0f}n 0 5n\n"
         f"wrdata ramp.txt {' '.join(VECTORS)}\n"
         ".endc\n"
         ".end\n")
@@ -251,15 +264,16 @@ def edge_dynamics(t, out, clk, switch, threshold, values):
     """
     vddd = float(np.max(clk))
     edges = falling_edges(t, clk, threshold)
+    codes = len(values)
 
     delays = []
-    for code in range(8, CODES, 16):
+    for code in range(8, codes, 16):
         edge = code_edge(edges, code)
         delays.append(crossing(t, switch, 0.5 * vddd, edge - 1e-9, edge + PERIOD / 2, rising=False) - edge)
     driver = float(np.median(delays))
 
     spans = []
-    for code in range(1, CODES, 2):
+    for code in range(1, codes, 2):
         edge = code_edge(edges, code)
         start, final = values[code - 1], values[code]
         level = final + (start - final) / np.e
@@ -311,8 +325,22 @@ def compare(ramp_codes, ramp_values, model_codes, model_values):
     }
 
 
+def compare_start(ramp_values, model_codes, model_values):
+    """Worst difference over the codes of a shortened ramp, each level from its code 0, in LSB of the model."""
+    model, lsb = ordered_ramp(model_codes, model_values)
+    ramp = np.asarray(ramp_values, dtype=float)
+    difference = ((ramp - ramp[0]) - (model[:len(ramp)] - model[0])) / lsb
+    code = int(np.argmax(np.abs(difference)))
+    return {"start_error_lsb": abs(float(difference[code])), "error_code": code}
+
+
 def main(argv=None):
-    argparse.ArgumentParser(prog="python3 -m model.bench").parse_args(argv)
+    parser = argparse.ArgumentParser(prog="python3 -m model.bench")
+    parser.add_argument("--codes", type=int, default=CODES,
+                        help="codes of the transistor ramp, from code 0 (default all 256)")
+    args = parser.parse_args(argv)
+    if not MIN_CODES <= args.codes <= CODES:
+        parser.error(f"--codes must lie from {MIN_CODES} to {CODES}")
 
     root = Path.cwd()
     try:
@@ -330,7 +358,7 @@ def main(argv=None):
         # the ramp, and the block benches one after another beside it
         start = time.monotonic()
         decks = [block_deck(run_dir, root, header, netlist, name) for name in BLOCKS]
-        ramp_file = ramp_deck(run_dir, root, header, netlist)
+        ramp_file = ramp_deck(run_dir, root, header, netlist, args.codes)
         ramp = ngspice(ramp_file)
         run_blocks(decks, times)
         blocks = read_blocks(run_dir, run_dir, run_dir)
@@ -340,13 +368,13 @@ def main(argv=None):
         times["ramp"] = time.monotonic() - start
 
         t, vectors = read_wrdata(run_dir / "ramp.txt", len(VECTORS))
-        if t[-1] < RAMP_STOP * (1 - 1e-6):
+        if t[-1] < ramp_stop(args.codes) * (1 - 1e-6):
             raise BenchError(f"the ramp transient stopped at {t[-1] * 1e9:.1f} ns")
         out, clk, iout, summing, switch, pd = vectors
         threshold = 0.5 * (clk.min() + clk.max())
         ramp_codes, ramp_values = ramp_from_waveform(t, out, clk, threshold, FIRST_EDGE_AFTER,
-                                                     read_before=READ_BEFORE)
-        if len(ramp_codes) != CODES:
+                                                     codes=args.codes, read_before=READ_BEFORE)
+        if len(ramp_codes) != args.codes:
             raise BenchError(f"the ramp run gave {len(ramp_codes)} codes")
         np.savetxt(run_dir / "ramp_codes.txt", np.column_stack((ramp_codes, ramp_values)),
                    fmt=["%d", "%.12e"], header="code out_v")
@@ -371,7 +399,10 @@ def main(argv=None):
         run(["vvp", "-n", "ramp_tb.vvp", "+params=params.txt", "+out=model_ramp.txt"],
             run_dir, "vvp.log")
         model_codes, model_values = read_ramp(run_dir / "model_ramp.txt")
-        figures = compare(ramp_codes, ramp_values, model_codes, model_values)
+        if args.codes == CODES:
+            figures = compare(ramp_codes, ramp_values, model_codes, model_values)
+        else:
+            figures = compare_start(ramp_values, model_codes, model_values)
         times["model"] = time.monotonic() - start
     except (BenchError, MeasurementError, OSError) as error:
         print(f"model.bench: {error}", file=sys.stderr)
@@ -388,8 +419,9 @@ def main(argv=None):
         print(f"model parameter {name} {values[name]:.4g}")
     print("wall time in s: " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in times.items()))
     print(f"worst difference at code {figures['error_code']}")
-    for name in ("error_lsb", "ramp_inl_lsb", "model_inl_lsb"):
-        print(f"{name} = {figures[name]:.6g}")
+    for name in ("error_lsb", "ramp_inl_lsb", "model_inl_lsb", "start_error_lsb"):
+        if name in figures:
+            print(f"{name} = {figures[name]:.6g}")
     return 0
 
 

@@ -6,8 +6,8 @@ from meas import MeasurementError
 from meas.linearity import read_ramp
 from meas.waveform import falling_edges
 from model.bench import (BLOCKS, FIRST_CODE, PERIOD, TOP, BenchError, block_deck, code_edge, code_source,
-                         compare, edge_dynamics, inline, probed_top, ramp_deck, ramp_options, ramp_sequence,
-                         same_sample, wake_dynamics)
+                         compare, compare_start, edge_dynamics, inline, probed_top, ramp_deck, ramp_options,
+                         ramp_sequence, ramp_stop, same_sample, wake_dynamics)
 from model.params import read_blocks
 
 RUN = CASES / "model_run" / "spec"
@@ -106,6 +106,34 @@ def test_compare_reversed_model_file():
     ramp = bowed(codes, -0.5)
     assert compare(codes, ramp, *forward) == compare(codes, ramp, *backward)
     assert compare(codes, ramp, *forward)["error_lsb"] == pytest.approx(0.1, abs=1e-6)
+
+
+def test_compare_start_known_answer():
+    # 2 mV a code; the ramp starts 0.5 LSB high, which every later code
+    # carries against code 0, and code 7 reads 0.25 LSB low on top
+    codes = np.arange(256)
+    model = 0.1 + 2e-3 * codes
+    ramp = model[:20].copy()
+    ramp[0] += 1e-3
+    ramp[7] -= 0.5e-3
+    figures = compare_start(ramp, codes, model)
+    assert figures["start_error_lsb"] == pytest.approx(0.75, abs=1e-9)
+    assert figures["error_code"] == 7
+
+
+def test_compare_start_either_way_round():
+    codes = np.arange(256)
+    model = 0.1 + 2e-3 * codes
+    high, low = model[:20].copy(), model[:20].copy()
+    high[3] += 0.6e-3
+    low[12] -= 0.4e-3
+    assert compare_start(high, codes, model) == {"start_error_lsb": pytest.approx(0.3, abs=1e-9), "error_code": 3}
+    assert compare_start(low, codes, model) == {"start_error_lsb": pytest.approx(0.2, abs=1e-9), "error_code": 12}
+
+
+def test_compare_start_refuses_a_garbled_model():
+    with pytest.raises(MeasurementError):
+        compare_start(0.1 + 2e-3 * np.arange(20), *read_ramp(CASES / "ramp_duplicate.txt"))
 
 
 @pytest.mark.parametrize("name", ["ramp_garbled.txt", "ramp_truncated.txt", "ramp_duplicate.txt"])
@@ -226,6 +254,20 @@ def test_ramp_deck_code_sources(kit):
     deck = ramp_deck(kit, ROOT, kit / "header.spice", kit / "cells.spice").read_text()
     for bit in range(8):
         assert code_source(bit, ramp_sequence()) + "\n" in deck
+
+
+def test_shortened_ramp_deck_stops_after_its_last_code(kit):
+    deck = ramp_deck(kit, ROOT, kit / "header.spice", kit / "cells.spice", 20).read_text()
+    assert deck.startswith("model ramp: the whole circuit through codes 0 to 19,")
+    assert f"tran 1n {ramp_stop(20) * 1e9:.0f}n 0 5n\n" in deck
+    assert ramp_stop(20) == pytest.approx(FIRST_CODE + 21 * PERIOD + 5e-9)
+
+
+@pytest.mark.parametrize("codes", ["16", "257"])
+def test_codes_out_of_range_fail(codes):
+    result = run_module("model.bench", "--codes", codes)
+    assert result.returncode == 2
+    assert "--codes must lie from 17 to 256" in result.stderr
 
 
 def test_inline_needs_the_kit(monkeypatch):
