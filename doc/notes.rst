@@ -817,3 +817,19 @@ The whole ramp with reltol=1e-3 xtrtol=20 and KLU (`signoff sim signoff/felspar_
 The fault on the model row, the 1-unit line taken from the CODE0 pin, shows from the first code of the ramp. The 2.5 us piece above with that line's buffer fed from CODE0 gave a DNL of -2.00 and +1.98 LSB in turn from code 1 on, against 0.016 LSB at most without the fault. A row on a short whole-circuit transient at tt would therefore catch it in a few minutes, where the model row takes three whole ramps.
 
 The same options at ss_cold gave INL 0.4323 LSB (0.4319 in CI), DNL 0.1330 LSB (0.1330) and power 0.75464 mW (0.75485), with the codes within 0.0018 LSB and the VDDD power 4.5 % low, in 8.3 minutes. At ff_hot the codes moved by up to 0.0045 LSB and the INL of one code by 0.0086 LSB against the CI run, past the 0.005 LSB that a change may move it, so the option line of benches/ramp.sp was left as it was. ss_hot was not run. KLU alone moved no code of the tt piece by more than 0.000002 LSB (107 s against 116 s on a scratch copy of the deck) and is the one change left to try on whole ramps.
+
+Model row on the first codes
+----------------------------
+`python3 -m model.bench --codes 20` builds the model as the model row does and stops the transistor ramp after code 19. It takes every code's level from its own code 0 and gives the worst difference in LSB of the model's whole ramp (start_error_lsb). The first twenty codes hold the wake-up, every binary cell and the carry into the first unary cell. Run without mismatch (`signoff sim signoff/felspar_ramp.toml model_start --corner tt,ss_hot,ss_cold,ff_hot -j 4` at commit b38d131's circuit), it gave 0.036 LSB at tt and 0.037 LSB at ff_hot, each in about 90 s, against about 11 minutes for a sample of the model row. At ss_hot it gave 0.309 LSB. At ss_cold the bench stopped, because the ramp's code 0 read 0.43 LSB above the block benches at IOUT and 0.65 LSB above at OUT.
+
+The row model_start therefore runs at tt alone, and the LSB-line fault is aimed at it. On a patched copy (`signoff sim ... model_start --corner tt -j 1`) it gave 2.004 LSB at code 19, in 64 s for the ramp.
+
+Ramp start at the slow corners
+------------------------------
+The difference at ss_hot is the wake-up, not the model's static levels. Code by code against the model, the ramp read +0.284, +0.191, +0.126, +0.092 and +0.051 LSB at codes 0 to 4, and within 0.03 LSB from code 8 on. The whole ramps of the CI run of b36a5e7 show the same: their INL at ss_hot (0.305 LSB) and ss_cold (0.414 LSB) is the endpoint fit tilted by a high code 0, with codes 1 to 5 at -0.09 to -0.25 LSB (ss_hot) and -0.13 to -0.35 LSB (ss_cold), while tt and ff_hot stay within 0.072 LSB.
+
+The first 1.5 us of that ramp at ss_cold, rerun from its CI deck with the bias lines saved, showed OUT 1.77, 0.93 and 0.38 mV above its level at the end of code 0 at 400, 449 and 499 ns, 300 to 400 ns after the release, a decay with a time constant near 55 ns. The output stage's BOOST node moved with it (-0.85, -0.38 and -0.14 mV), and IOUT by half as much, while VBP, VBPC and the NMOS bias lines were within 0.12 mV at 449 ns. At tt OUT was within 0.04 mV. The wake-up row holds 1 LSB, so the tail is within the specification, but at the slow corners the ramp's first codes carry it. It has not been traced into the output stage.
+
+KLU on the whole ramp
+---------------------
+The ramp decks of the CI run of b36a5e7 at tt and ff_hot, rerun by ngspice in copies of their run folders with klu added to the option line, moved no sampled code by more than 0.00002 LSB, the INL and DNL of no code by more than 0.00003 LSB, and the supply powers not in the six digits printed. Each took 8.7 and 9.4 minutes beside six other runs, against 11.5 and 12.2 minutes in the CI run with eight. benches/ramp.sp now takes klu, and the model bench with it.
