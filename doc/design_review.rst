@@ -146,7 +146,7 @@ The plan was reviewed before any circuit existed, by hand calculation against th
      - tt, model row: the model took its segment currents and seventeen path points from static holds of the netlist of the ramp it was compared with, so it equalled that ramp at those codes by construction, and its summing-node impedance was typed in from an old run.
      - medium
      - The model bench runs the segments, buffer and output_path benches of its sample beside the whole ramp and builds the model from them alone, through the function that make model-linearity and the datasheet use. The analog blocks come first in felspar_ramp, so the block decks and the ramp share the seed's mismatch draw, and the bench fails when their code-0 levels differ.
-     - model row and its fault (the 1-unit line taken round the register)
+     - model row; model_start row over the first twenty codes and its fault (the 1-unit line taken round the register)
    * - T6
      - power-down at every corner: X, GX, G3, SUM, node_1, node_3 and several stack midpoints were held only by off devices, and the wake row starts from the power-down operating point, as after an infinite sleep.
      - medium

@@ -61,13 +61,8 @@ def settle_time(t, v, t_edge, final, band, end=None):
     return times[last] + fraction * (times[last + 1] - times[last]) - t_edge
 
 
-def final_from_window(t, v, t_edge, window_end, span=10e-9, band=None):
-    """Time average of v over the span before window_end.
-
-    With a band given, v must stay within it of that average over the whole
-    span. A window cut short of settling would otherwise pass, because its
-    own tail sets the final value.
-    """
+def span_average(t, v, t_edge, window_end, span=10e-9):
+    """Time average of v over the span before window_end, with the values it was taken from."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if not span > 0:
@@ -86,11 +81,27 @@ def final_from_window(t, v, t_edge, window_end, span=10e-9, band=None):
     times = np.concatenate(([start], t[inner], [window_end]))
     values = np.concatenate(([np.interp(start, t, v)], v[inner], [np.interp(window_end, t, v)]))
     final = float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / span)
+    return final, values
 
-    if band is not None and np.max(np.abs(values - final)) > band:
+
+def hold_still(final, values, band, span, window_end):
+    """Refuse a span over which the values leave the band around their average."""
+    if np.max(np.abs(values - final)) > band:
         raise MeasurementError(
             f"output still moves by {np.ptp(values):.3g} over the {span * 1e9:.3g} ns "
             f"before {window_end:g} s, more than the band of {band:.3g}")
+
+
+def final_from_window(t, v, t_edge, window_end, span=10e-9, band=None):
+    """Time average of v over the span before window_end.
+
+    With a band given, v must stay within it of that average over the whole
+    span. A window cut short of settling would otherwise pass, because its
+    own tail sets the final value.
+    """
+    final, values = span_average(t, v, t_edge, window_end, span)
+    if band is not None:
+        hold_still(final, values, band, span, window_end)
     return final
 
 
@@ -100,15 +111,15 @@ def lsb_from_windows(t, v, start0, end0, start255, end255, span=10e-9, band_lsb=
     With band_lsb given, both levels must stay within that many of the LSB
     found over their spans.
     """
-    bottom = final_from_window(t, v, start0, end0, span)
-    top = final_from_window(t, v, start255, end255, span)
+    bottom, bottom_values = span_average(t, v, start0, end0, span)
+    top, top_values = span_average(t, v, start255, end255, span)
     lsb = (top - bottom) / 255
     if not lsb > 0:
         raise MeasurementError(
             f"code 255 settles at {top:.6g}, not above code 0 at {bottom:.6g}")
     if band_lsb is not None:
-        final_from_window(t, v, start0, end0, span, band_lsb * lsb)
-        final_from_window(t, v, start255, end255, span, band_lsb * lsb)
+        hold_still(bottom, bottom_values, band_lsb * lsb, span, end0)
+        hold_still(top, top_values, band_lsb * lsb, span, end255)
     return lsb
 
 
