@@ -195,10 +195,10 @@ BUDGET_CORNERS ?=
 linearity-budget: python
 	$(PYTHON) -m meas.budget $(RUN) $(if $(BUDGET_CORNERS),--corners $(BUDGET_CORNERS)) $(if $(BUDGET_RST),--rst $(BUDGET_RST))
 
-# the datasheet's generated tables and plots from the sign-off run folders and the
-# supply rejection run; a run folder does not record its commit, so COMMIT names it,
-# by default the HEAD of the clone that holds RUN, which is right only while that
-# clone has not moved since the run
+# the datasheet's generated tables and plots, and the README's results table, from
+# the sign-off run folders and the supply rejection run; a run folder does not
+# record its commit, so COMMIT names it, by default the HEAD of the clone that
+# holds RUN, which is right only while that clone has not moved since the run
 RUN ?= build/signoff/felspar_ramp
 CORE_RUN ?= $(dir $(RUN))ramp_core
 COMMIT ?=
@@ -214,7 +214,8 @@ datasheet: python build/model/ramp_tb.vvp
 	    --name "the make model-linearity run$(if $(MODEL_COMMIT), of commit $(MODEL_COMMIT))"
 	$(PYTHON) -m meas.datasheet $(RUN) $(if $(COMMIT),--commit $(COMMIT)) --core $(CORE_RUN) --run-command "$(RUN_COMMAND)" \
 	    --model-linearity doc/model_linearity.txt --supply-rejection $(SUPPLY_REJECTION_RUN) \
-	    $(if $(SUPPLY_REJECTION_COMMIT),--supply-rejection-commit $(SUPPLY_REJECTION_COMMIT)) --datasheet doc/datasheet.rst
+	    $(if $(SUPPLY_REJECTION_COMMIT),--supply-rejection-commit $(SUPPLY_REJECTION_COMMIT)) --datasheet doc/datasheet.rst \
+	    --readme README.md
 	$(PYTHON) -m meas.figures $(RUN) $(if $(COMMIT),--commit $(COMMIT)) --ramp doc/ramp.png --step doc/step.png --wake doc/wake.png
 
 # the rejection of VDDA and VDDD ripple at OUT at codes 0, 128 and 255 from .ac, at

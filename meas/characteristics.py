@@ -383,6 +383,25 @@ def characteristics_rst(run, config, root="."):
     return "\n".join(text)
 
 
+def markdown_table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    for row in rows:
+        lines.append("| " + " | ".join(cell.replace("|", "/") if cell else "" for cell in row) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def characteristics_md(run, config, root="."):
+    """The characteristics table in Markdown, for the README."""
+    rows = characteristics(run, config, root)
+    header = ["parameter", "limit", "typical (tt)", "worst", "at", "state", "source"]
+    text = [markdown_table(header, [cells for spec, cells in rows if not spec.own])]
+    own = [cells for spec, cells in rows if spec.own]
+    if own:
+        text.append("The design's own rows:\n")
+        text.append(markdown_table(header, own))
+    return "\n".join(text)
+
+
 def flow_area(run):
     """Cell and die area of the routed logic from the flow bench's report, or None."""
     reports = sorted(glob.glob(os.path.join(run, "spec", "flow", FLOW_REPORT), recursive=True))

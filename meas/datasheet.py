@@ -5,8 +5,8 @@ import re
 import sys
 
 from meas import MeasurementError, text_lines
-from meas.characteristics import (characteristics_rst, core_rst, find_commit, iref_rst, list_table, logic_rst,
-                                  power_rst, ramp_rst, run_name, run_rst)
+from meas.characteristics import (characteristics_md, characteristics_rst, core_rst, find_commit, iref_rst,
+                                  list_table, logic_rst, power_rst, ramp_rst, run_name, run_rst)
 from meas.supply_rejection import REJECTION_HEADER, REJECTION_WIDTHS, supply_rejection
 
 
@@ -33,6 +33,17 @@ def fill(text, name, block, header):
     return pattern.sub(lambda match: part, text)
 
 
+def fill_markdown(text, name, block, header):
+    """Markdown text with the part between the comment markers of name replaced by block."""
+    pattern = re.compile(rf"^<!-- generated {re.escape(name)} .*?^<!-- end of generated {re.escape(name)} -->$",
+                         re.MULTILINE | re.DOTALL)
+    found = pattern.findall(text)
+    if len(found) != 1:
+        raise MeasurementError(f"the README has {len(found)} parts marked as generated {name}, one is expected")
+    part = f"<!-- {header} -->\n\n{block.rstrip()}\n\n<!-- end of generated {name} -->"
+    return pattern.sub(lambda match: part, text)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m meas.datasheet")
     parser.add_argument("run", help="run folder of signoff run, holding spec/values.csv and report.json")
@@ -46,6 +57,7 @@ def main(argv=None):
     parser.add_argument("--supply-rejection", required=True, help="run folder of make supply-rejection")
     parser.add_argument("--supply-rejection-config", default="benches/supply_rejection.toml")
     parser.add_argument("--supply-rejection-commit", help="commit of the supply rejection run, where known")
+    parser.add_argument("--readme", help="README whose results table is rewritten as well")
     args = parser.parse_args(argv)
 
     try:
@@ -74,13 +86,21 @@ def main(argv=None):
                 header = (f".. generated {name} by meas/datasheet.py through {args.command}, "
                           f"from the make supply-rejection run{made} ({run_name(run)}); do not edit")
             text = fill(text, name, block, header)
+        if args.readme:
+            with open(args.readme) as handle:
+                readme = handle.read()
+            header = first_line("results", args.run, commit, args.command)[len(".. "):]
+            readme = fill_markdown(readme, "results", characteristics_md(args.run, args.config), header)
     except (MeasurementError, OSError) as error:
         print(f"meas.datasheet: {error}", file=sys.stderr)
         return 1
 
-    # the datasheet is written only once every part is made
+    # the documents are written only once every part is made
     with open(args.datasheet, "w") as handle:
         handle.write(text)
+    if args.readme:
+        with open(args.readme, "w") as handle:
+            handle.write(readme)
     return 0
 
 

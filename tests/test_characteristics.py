@@ -10,7 +10,7 @@ from meas import MeasurementError
 from meas.characteristics import (bench_post, characteristics, characteristics_rst, core_rst, find_commit,
                                   first_command, iref_levels, logic_rst, power_rst, power_split, ramp_corners,
                                   read_specs, read_values, worst)
-from meas.datasheet import fill, main as datasheet_main
+from meas.datasheet import fill, fill_markdown, main as datasheet_main
 from meas.figures import post_options
 from meas.supply_rejection import main as rejection_main, supply_rejection
 
@@ -344,6 +344,41 @@ def test_datasheet_parts_are_filled_in_place(full_run):
     assert "    corner  model INL\n    tt      0.3\n" in text
     assert "from the make supply-rejection run (" in text
     assert "     - 0.803\n" in text
+
+
+README = "# Project\n\n## Results\n\n<!-- generated results by make datasheet -->\n\n<!-- end of generated results -->\n\nText after.\n"
+
+
+def test_readme_results_are_the_datasheets_rows(full_run):
+    (full_run / "README.md").write_text(README)
+    arguments = datasheet_arguments(full_run, FULL_CONFIG) + ["--readme", str(full_run / "README.md")]
+    assert datasheet_main(arguments) == 0
+    text = (full_run / "README.md").read_text()
+    assert text.startswith("# Project\n\n## Results\n\n<!-- generated results by meas/datasheet.py through make datasheet, "
+                           "from the sign-off run of commit abc1234 (")
+    assert text.endswith("<!-- end of generated results -->\n\nText after.\n")
+    rows = characteristics(str(full_run), ROOT / FULL_CONFIG, ROOT)
+    lines = [line for line in text.splitlines() if line.startswith("| ")]
+    assert lines[0] == "| parameter | limit | typical (tt) | worst | at | state | source |"
+    assert len(lines) == len(rows) + 1 + any(spec.own for spec, _ in rows)
+    for spec, cells in rows:
+        assert "| " + " | ".join(cells) + " |" in lines
+    assert datasheet_main(arguments) == 0
+    assert (full_run / "README.md").read_text() == text
+
+
+def test_readme_without_markers_leaves_both_documents_alone(full_run, capsys):
+    (full_run / "README.md").write_text("# Project\n")
+    arguments = datasheet_arguments(full_run, FULL_CONFIG) + ["--readme", str(full_run / "README.md")]
+    assert datasheet_main(arguments) != 0
+    assert "the README has 0 parts marked as generated results" in capsys.readouterr().err
+    assert (full_run / "README.md").read_text() == "# Project\n"
+    assert (full_run / "datasheet.rst").read_text() == DATASHEET
+
+
+def test_markdown_markers_must_be_there_once():
+    with pytest.raises(MeasurementError, match="has 2 parts marked as generated results"):
+        fill_markdown(README + README, "results", "table", "generated results by make datasheet")
 
 
 def test_datasheet_is_idempotent(full_run):
