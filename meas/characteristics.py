@@ -25,6 +25,7 @@ TYPICAL = "tt"
 # benches that are not transistor decks, and what their figures come from
 SOURCES = {
     "model": "model",
+    "model_start": "model",
     "logic": "RTL in Icarus",
     "reset": "RTL in Icarus",
     "flow": "routed netlist, OpenSTA",
@@ -65,6 +66,9 @@ PARAMETERS = {
     "dnl_split_supply": "DNL from the segment currents, VDDA 1.32 V, VDDD 1.08 V",
     "inl_logic_above_analog": "INL from the segment currents, VDDA 1.08 V, VDDD 1.32 V",
     "dnl_logic_above_analog": "DNL from the segment currents, VDDA 1.08 V, VDDD 1.32 V",
+    "wake_after_gap": "wake-up at code 128 after code 255 and 2 us of power-down, to 1 LSB",
+    "iref_level": "IREF pin voltage, fed from a PMOS cascode source on 1.08 V",
+    "model_start": "model against the transistor ramp over codes 0 to 19, worst difference",
 }
 
 # the words that the source column uses for the project's blocks

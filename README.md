@@ -37,24 +37,9 @@ The figures below are of the circuit before the reference and power-down change 
 
 Figures from `.ci/run` (`make check`) on a clean clone of commit 8ae8fba, with an empty HOME. That run ended SIGNOFF PASS for felspar_ramp and SIGNOFF PASS for ramp_core. Every transistor bench simulates ramp_core from its capacitance-only extraction and ramp_bias, ramp_output and the drivers from their schematics with estimated wire loads. The corners are tt; ss_hot and ss_cold at 1.08 V, 85 C and -20 C with wcs passives; ff_hot at 1.32 V and 85 C with bcs passives. The segment rows take the worst of 30 fixed-seed mismatch samples, the model row the worst of 3, at tt as at the other corners, and the datasheet's typical column takes the same statistic.
 
-| row | limit | tt | ss_hot | ss_cold | ff_hot | source | status |
-|---|---|---|---|---|---|---|---|
-| segment INL (output path included), LSB | at most 0.8 | 0.525 | 0.490 | 0.623 | 0.564 | extracted core | met |
-| segment DNL, LSB | at most 0.5 | 0.194 | 0.172 | 0.214 | 0.174 | extracted core | met |
-| input impedance at 10 MHz, Ohm | at most 25 | 9.38 | 13.5 | 7.59 | 14.8 | extracted core | met |
-| phase margin, every local loop, deg | at least 45 | 53.8 | 55.3 | 52.9 | 55.3 | extracted core | met |
-| full-scale step to 0.5 LSB, ns | at most 40 | 31.5 | 38.3 | 31.6 | 33.3 | extracted core | met |
-| wake-up to 1 LSB, ns | at most 300 | 206 | 209 | 180 | 262 | extracted core | met |
-| power-down current on VDDA, uA | at most 2 | 0.067 | 0.090 | 0.0047 | 1.48 | extracted core | met |
-| active power over a full ramp, mW | at most 0.9 | 0.876 | | | | extracted core and routed logic | met |
-| whole-ramp INL, LSB | at most 0.8 | 0.071 | | | | extracted core | met |
-| whole-ramp DNL, LSB | at most 0.5 | 0.064 | 0.101 | 0.133 | 0.045 | extracted core | met |
-| model INL against the transistor ramp, LSB | at most 0.2 | 0.119 | | | | model and extracted core | met |
-| logic testbench failures | 0 | 0 | | | | RTL and model in Icarus | met |
-| unknown outputs after reset | 0 | 0 | | | | RTL in Icarus | met |
-| setup slack, slow Liberty corner, 5 % derate, ns | at least 0 | 24.1 | | | | routed netlist | met |
-| hold slack, fast Liberty corner, 5 % derate, ns | at least 0 | 0.272 | | | | routed netlist | met |
-| router and antenna violations | 0 | 0 | | | | routed netlist | met |
+<!-- generated results by make datasheet -->
+
+<!-- end of generated results -->
 
 The logic, reset and flow rows simulate no corner; signoff files them under tt, and the flow times the routed logic at the kit's slow and fast Liberty corners itself. The stretch rows were missed: segment INL 0.5 LSB (6 of the 120 samples above it) and wake-up 150 ns. The project's own rows were met in the same run: the power-down current at ff_hot with VDDD at 1.08 V (1.48 uA), and the segment rows without mismatch with the supplies apart (INL 0.073 LSB and DNL 0.002 LSB at ff_hot with VDDD at 1.08 V; INL 0.095 LSB and DNL 0.002 LSB at ss_cold with VDDD at 1.32 V). signoff/ramp_core.toml signed off the drawn core in the same run with SIGNOFF PASS: DRC clean, LVS matched, 45,250 um2 drawn, and its planted layout fault caught by LVS. The three whole-circuit faults were caught: the level-shift bypass left out (stability row), the binary MSB line outside the reset (reset row) and the 1-unit line taken round the register (model row).
 
