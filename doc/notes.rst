@@ -833,3 +833,34 @@ The first 1.5 us of that ramp at ss_cold, rerun from its CI deck with the bias l
 KLU on the whole ramp
 ---------------------
 The ramp decks of the CI run of b36a5e7 at tt and ff_hot, rerun by ngspice in copies of their run folders with klu added to the option line, moved no sampled code by more than 0.00002 LSB, the INL and DNL of no code by more than 0.00003 LSB, and the supply powers not in the six digits printed. Each took 8.7 and 9.4 minutes beside six other runs, against 11.5 and 12.2 minutes in the CI run with eight. benches/ramp.sp now takes klu, and the model bench with it.
+
+Power-down holds in the drawn core
+----------------------------------
+
+The runs below were made with `signoff sim` on the extracted core, on the tree of commit b38d131 with this change applied. The figures given for before the change come from the same commands on a copy of b38d131, except for the wake-up times, which are those recorded for that commit and were not rerun.
+
+ramp_core takes PD (VDDD level) and PDB_A (VDDA level) as ports and holds its own nodes in power-down. In every cell a PMOS of 0.3/1 um gated by PDB_A pulls node_s to VDDA, and an NMOS of 0.3/0.13 um gated by PD pulls node_c to VSS. DUMP has one more such NMOS, and SUM, node_1, node_3 and node_5 have two fingers each. The NMOS holds are as short as the kit allows, because a longer sg13_lv_nmos leaks more at ff_hot as its threshold falls with length. A scratch operating point at ff and 85 C, with 0.35 V across a 0.3 um wide device and its gate at VSS, gave 0.26 nA at 0.13 um, 3.4 nA at 0.5 um and 3.8 nA at 1 um. In run mode the holds leak 77 pA into each node_s and 0.25 to 0.30 nA out of each node_c at ff_hot, at most 0.08 % of one unit (operating points at codes 0 and 255 of a copy of the deck of `signoff sim signoff/felspar_ramp.toml buffer --corner ff_hot`).
+
+The node_c and dump holds are drawn in a column right of the switch ports, each with its own substrate tie, between a PD riser and a VSS riser. The node_s holds stand in an n-well column left of the node_s trunks, each strapped to its own trunk, and the level-shift resistor moved 7.7 um further left to make room. The follower holds are one block of eight fingers beside the level-shift sink, and its PD line runs on to the riser. The drawn area grew from 45,250 to 48,893 um2. `signoff run signoff/ramp_core.toml` ended SIGNOFF PASS, with core_zin at 15.15 Ohm and the planted layout fault caught by LVS.
+
+node_5c has no hold. With a hold on node_5c as well, the sleep current at ff_hot rose from 1.495 to 2.606 uA, and to 2.593 uA with VDDD at 1.08 V (`signoff sim signoff/felspar_ramp.toml sleep --corner tt,ss_hot,ss_cold,ff_hot -j 3`), over its 2 uA row. IOUT is held at VDDA in power-down, so all of VDDA stands across the M5 copy (M5cc, M5c and M5 in series, every gate at VSS). Left to leakage, that voltage was shared down the stack. With node_5c at VSS it fell across M5cc alone, and an operating point of the sleep deck at ff_hot on the schematic put 2.7 uA through M5cc. A diode-connected finger from node_5c to a PD switch was tried next. At ff_hot it carried 0.4 nA against the 295 nA that M5c passes into the held node_5, so it set nothing and was dropped. node_5c now reaches node_5 through the channel of M5c.
+
+The levels below were read at 399 ns from copies of the sleep decks of the same command on the final tree, with the core nodes saved. Before the change node_s sat at 1.164, 1.056 and 1.276 V, node_c at 17, 83 and 16 mV and node_5c at 50, 38 and 63 mV at tt, ss_cold and ff_hot.
+
+=============================  ===========  ===========  ===========
+node                           tt           ss_cold      ff_hot
+=============================  ===========  ===========  ===========
+node_s, 19 cells, below VDDA   2 uV         under 1 uV   0.16 mV
+node_c, 19 cells               0.2 uV       under 1 uV   11 uV
+DUMP, SUM, node_1, node_3      under 1 uV   under 1 uV   22 uV or less
+node_5                         8 uV         under 1 uV   0.35 mV
+node_5c                        40.8 mV      32.2 mV      49.8 mV
+=============================  ===========  ===========  ===========
+
+Since node_s now sits at VDDA, the array cascodes have all of VDDA across them, and at ff_hot the node_s holds carry 70 nA in all, the node_c holds 72 nA and the node_5 hold 295 nA. The sleep current was 0.070, 0.097, 0.0042 and 1.647 uA at tt, ss_hot, ss_cold and ff_hot, against 0.067, 0.090, 0.0047 and 1.495 uA before, and 1.647 uA at ff_hot with VDDD at 1.08 V.
+
+`signoff sim signoff/felspar_ramp.toml wake wake_gap --corner tt,ss_hot,ss_cold,ff_hot -j 3` gave a wake-up of 212.6, 214.4, 190.4 and 241.1 ns at tt, ss_hot, ss_cold and ff_hot (207.5, 213.1, 211.5 and 240.7 ns recorded before), and after the 2 us gap 211.0, 245.9, 166.9 and 241.0 ns (201.6, 247.5, 167.1 and 240.4 ns), with runs of 305 to 338 s, three at a time.
+
+Run mode moved little. At tt the phase margin was 53.57 degrees against 53.81, the follower's crossover at code 255 409.1 MHz against 410.9 MHz, and the step 31.48 ns against 31.64 ns (`signoff sim signoff/felspar_ramp.toml step loop --corner tt -j 3`). The step at ss_hot took 38.23 ns (38.45 ns before) and the input impedance at ff_hot was 15.148 Ohm (15.098 Ohm). The segment INL without mismatch was 0.0414 LSB at tt and 0.0933 LSB at ss_cold, within 0.00002 LSB of before.
+
+The segment figures under mismatch moved with the draws. `signoff sim signoff/felspar_ramp.toml segments --corner tt --samples 2 -j 3` gave an INL of 0.178 and 0.140 LSB (0.112 and 0.099 before) and a DNL of 0.191 and 0.094 LSB (0.078 and 0.065), and the same at ss_cold with 4 samples an INL of 0.156, 0.201, 0.705 and 0.370 LSB (0.186, 0.114, 0.162 and 0.148) and a DNL of 0.212, 0.102, 0.120 and 0.150 LSB (0.084, 0.072, 0.170 and 0.096). The extraction lists the new devices among the array's, so every device after them draws anew. Copies of the run folders of sample 1 at tt and samples 3 and 4 at ss_cold, with each hold's drain and source both on its held node so that it conducts nothing but is drawn as before, gave 0.1776, 0.7046 and 0.3697 LSB, equal to the runs to four digits. Sample 3 at ss_cold comes within 0.1 LSB of the 0.8 LSB row, and the rows of 30 samples at four corners have not been run with the new draws.
