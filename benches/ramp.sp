@@ -33,8 +33,8 @@ set num_threads=1
 * the logic's bridges make ngspice cut trtol to 1; the ramp is read only where each
 * code has settled, so a loose trtol serves (20 moved the sampled codes by 0.2 uV
 * against the default 7 and took 30 % less time); abstol 0.1 na for the
-* power-down start, as in the wake bench; klu factors the matrix in a third of the time
-option method=gear reltol=3e-4 xtrtol=20 abstol=1e-10 klu
+* power-down start, as in the wake bench
+option method=gear reltol=3e-4 xtrtol=20 abstol=1e-10
 save v(OUT) v(CLK) i(vdda) i(vddd)
 shell cp $ROOT/build/rtl/ramp_logic.vvp .
 tran 1n 13.5u 0 5n

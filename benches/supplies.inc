@@ -13,8 +13,3 @@ iref_cascode ref_cascode 0 dc 10u
 xref_cascode_diode ref_cascode ref_cascode vref vref sg13_lv_pmos w=2u l=2u
 xref_source ref_mid ref_bias vref vref sg13_lv_pmos w=20u l=2u
 xref_cascode IREF ref_cascode ref_mid vref sg13_lv_pmos w=20u l=2u
-
-* bias lines of the source decoupled, as a reference's are; left bare, the ramp
-* at tt stopped on "timestep too small" at ref_bias 145 ns after the release
-cref_bias ref_bias vref 1p
-cref_cascode ref_cascode vref 1p

@@ -866,3 +866,5 @@ Run mode moved little. At tt the phase margin was 53.57 degrees against 53.81, t
 The segment figures under mismatch moved with the draws. `signoff sim signoff/felspar_ramp.toml segments --corner tt --samples 2 -j 3` gave an INL of 0.178 and 0.140 LSB (0.112 and 0.099 before) and a DNL of 0.191 and 0.094 LSB (0.078 and 0.065), and the same at ss_cold with 4 samples an INL of 0.156, 0.201, 0.705 and 0.370 LSB (0.186, 0.114, 0.162 and 0.148) and a DNL of 0.212, 0.102, 0.120 and 0.150 LSB (0.084, 0.072, 0.170 and 0.096). The extraction lists the new devices among the array's, so every device after them draws anew. Copies of the run folders of sample 1 at tt and samples 3 and 4 at ss_cold, with each hold's drain and source both on its held node so that it conducts nothing but is drawn as before, gave 0.1776, 0.7046 and 0.3697 LSB, equal to the runs to four digits. Sample 3 at ss_cold comes within 0.1 LSB of the 0.8 LSB row, and the rows of 30 samples at four corners have not been run with the new draws.
 
 The segment rows with the new draws were run in full before the change was committed (`signoff sim signoff/felspar_ramp.toml segments --corner tt,ss_hot,ss_cold,ff_hot --samples 30 -j 8` on the tree of commit 9d48a90). The INL worst of 30 was 0.570, 0.511, 0.705 and 0.567 LSB at tt, ss_hot, ss_cold and ff_hot, each at sample 3, which is the one sample of each corner above the 0.5 LSB stretch goal. The DNL worst was 0.191, 0.169, 0.212 and 0.173 LSB, each at sample 1. Every sample met the 0.8 and 0.5 LSB rows, and the rows with the supplies apart were unchanged (INL 0.093 LSB at ss_cold, 0.071 LSB at ff_hot).
+
+In the CI run of commit 9d48a90 (.ci/run on a clean clone, with make model-linearity beside it) the whole ramp at tt stopped on "timestep too small" at 245.2 ns, at node ref_bias of the bench's reference source, while every other run met its row. Copies of its deck to 600 ns stopped at the same point with and without KLU. With 1 pF on ref_bias and on ref_cascode the copy ran on, but in the CI run of commit 668f449, which took those capacitors, the model row's ramp of tt sample 3 stopped at 243.6 ns in the same way. Copies of the ramp decks of that run, each with one option changed, passed or stopped from deck to deck: rshunt=1e12 stopped sample 2 at 241.8 ns, gmin=1e-11 stopped sample 2 and passed sample 3 and the tt ramp, and abstol=1e-11, reltol=1e-4, xtrtol=7 and tmax 1 ns each passed sample 2. A probe of sample 2 showed the stop where the wake pulse ends: wake fell from 1.18 to 0.21 V between 242 and 246 ns, and IREF dipped by 9 mV. With no option that holds on every deck, the holds, the capacitors and KLU were taken out again, so that the benches are those of the CI run of b36a5e7. The cause of the stops at the end of the wake pulse is not traced.

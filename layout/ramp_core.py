@@ -19,8 +19,6 @@ SHIFT_W, SHIFT_L = 1.0, 145.0
 BYPASS_W, BYPASS_L = 45.0, 45.0
 COMP_W, COMP_L = 16.0, 16.0
 DUMP_W, DUMP_L, DUMP_FINGERS = 16.0, 2.0, 8
-HOLD_UP_W, HOLD_UP_L = 0.3, 1.0
-HOLD_DOWN_W, HOLD_DOWN_L = 0.3, 0.13
 
 # array pitch and track grid
 UNIT_GAP = 0.6
@@ -261,34 +259,6 @@ switch_y0 = (array_top + array_bottom) / 2 - switch_pitch * CELLS / 2
 sum_bus_x = switch_x + 3.0
 dump_bus_x = sum_bus_x + 1.5
 port_x = dump_bus_x + 1.5
-
-# power-down holds of node_c and the dump in a column right of the ports, gates
-# on a PD riser and sources on a VSS riser, each with its own substrate tie
-hold_down = mos('nmos', HOLD_DOWN_W, HOLD_DOWN_L)
-hold_x = port_x + 1.5
-pd_x = hold_x + hold_down.gates[0].center().x
-hold_vss_x = hold_x + hold_down.active.right + 1.5
-hold_gate_y = []
-
-
-def hold_node(x_from, y):
-    # drain strip taken up to the node's own line at y
-    y_active = y - 1.2
-    (gate,), (drain, source), _ = hold_down.place(hold_x, y_active)
-    dx = drain.center().x
-    box('Metal1', dx - 0.13, y_active + 0.1, dx + 0.13, y + 0.15)
-    via(0, 1, dx, y, pad=0.0)
-    box('Metal2', x_from, y - 0.14, dx + 0.15, y + 0.14)
-
-    gx = gate_contact(gate, y_active - 0.18)
-    box('Metal1', gx - 0.13, y_active - 0.75, gx + 0.13, y_active - 0.2)
-    via(0, 2, gx, y_active - 0.75)
-    hold_gate_y.append(y_active - 0.75)
-
-    Device('ptap1', w='1u', l='1u').place(hold_vss_x - 0.5, y_active - 0.35)
-    box('Metal1', source.left, y_active + 0.02, hold_vss_x, y_active + 0.28)
-    via(0, 2, hold_vss_x, y_active + 0.15)
-
 for cell in range(CELLS):
     w = switch_w[cell]
     y0 = switch_y0 + cell * switch_pitch
@@ -326,7 +296,6 @@ for cell in range(CELLS):
     ends = trunk_ends[cell] + [y_node]
     box('Metal3', trunk_x[cell] - 0.15, min(ends) - 0.15, trunk_x[cell] + 0.15, max(ends) + 0.15)
     box('NWell', tap_x - 1.3, y0 - 0.31, dump_active.right + 0.31, y_node + 1.8)
-    hold_node(node_strip.center().x, y_node)
 
 # dump load under the switch pairs, gates and drains joined above it
 load = mos('nmos', DUMP_W, DUMP_L, DUMP_FINGERS)
@@ -343,11 +312,6 @@ via(0, 2, dump_bus_x, bar_y)
 box('Metal3', dump_bus_x - 0.3, bar_y, dump_bus_x + 0.3, switch_y0 + CELLS * switch_pitch)
 # substrate tie under the middle source, within the latch-up distance of both ends
 Device('ptap1', w='1u', l='1u').place(load_strips[len(load_strips) // 2].center().x - 0.5, load_y - 1.6)
-
-# dump hold between the load's bar and the first dump gate line
-dump_hold_y = switch_y0 - 2.0
-via(1, 2, dump_bus_x, dump_hold_y, pad=0.0)
-hold_node(dump_bus_x - 0.15, dump_hold_y)
 
 
 # follower: every block's active top on one line, source and drain nets on the
@@ -379,9 +343,7 @@ def block(device, x, strip_nets, gate_nets, ports):
             last += 1
         first_gate, last_gate = gates[index], gates[last]
         if net in ports:
-            # short gates are narrower than their contacts
-            box('GatPoly', min(first_gate.left, first_gate.center().x - 0.15), bottom - 0.30,
-                max(last_gate.right, last_gate.center().x + 0.15), bottom + 0.05)
+            box('GatPoly', first_gate.left, bottom - 0.30, last_gate.right, bottom + 0.05)
             for gate in gates[index:last + 1]:
                 cx = gate.center().x
                 box('Cont', cx - 0.08, bottom - 0.23, cx + 0.08, bottom - 0.07)
@@ -410,7 +372,7 @@ def alternate(first, second, fingers, outer=True):
     return [first] + nets + [first] if outer else nets
 
 
-gate_ports = {net: [] for net in ['VBPF', 'VBNF', 'VBN', 'G3', 'VBNC', 'VBNK', 'VBNS', 'PD']}
+gate_ports = {net: [] for net in ['VBPF', 'VBNF', 'VBN', 'G3', 'VBNC', 'VBNK', 'VBNS']}
 x = 0.0
 tap('ntap1', x, 'VDDA')
 ib = block(mos('pmos', IB_W * IB_M, IB_L, IB_M), x + 2.5, alternate('VDDA', 'X', IB_M, False),
@@ -462,22 +424,7 @@ x = m5cc.right + 3.0
 sink = block(mos('nmos', SINK_W * SINK_M, SINK_L, SINK_M), x, alternate('VSS', 'GX', SINK_M, False),
              ['VBNS'] * SINK_M, gate_ports)
 tap('ptap1', sink.right + 1.0, 'VSS')
-x = sink.right + 3.0
-
-# power-down holds of the follower nodes, two fingers each
-holds = block(mos('nmos', HOLD_DOWN_W * 8, HOLD_DOWN_L, 8), x,
-              ['VSS', 'N1', 'VSS', 'SUM', 'VSS', 'N3', 'VSS', 'N5', 'VSS'], ['PD'] * 8, gate_ports)
-tap('ptap1', holds.right + 1.0, 'VSS')
-x = holds.right + 4.0
-
-# the PD line runs on to the riser of the switch column
-pd_y = gate_ports['PD'][0][2]
-gate_ports['PD'].append((pd_x - 0.15, pd_x + 0.15, pd_y))
-via(1, 2, pd_x, pd_y, pad=0.0)
-box('Metal3', pd_x - 0.15, pd_y - 0.15, pd_x + 0.15, max(hold_gate_y))
-box('Metal3', hold_vss_x - 0.15, level_y['VSS'] - 0.15, hold_vss_x + 0.15, max(hold_gate_y) + 0.9)
-via(1, 2, hold_vss_x, level_y['VSS'], pad=0.0)
-level_x['VSS'].append(hold_vss_x)
+x = sink.right + 4.0
 
 for net, spans in gate_ports.items():
     left = min(a for a, _, _ in spans)
@@ -486,44 +433,8 @@ for net, spans in gate_ports.items():
     box('Metal2', left, y - 0.13, right, y + 0.13)
     label('Metal2', net, (left + right) / 2, y)
 
-# power-down holds of node_s in a column left of the trunks, each drain strapped
-# to its own trunk; the cells with the shortest trunks take their places first
-hold_up = mos('pmos', HOLD_UP_W, HOLD_UP_L)
-hold_up_x = node_x[-1] - 3.5 - hold_up.active.width()
-hold_vdda_x = hold_up_x - 1.0
-pdb_x = hold_up_x + hold_up.gates[0].center().x
-hold_up_y = {}
-for cell in sorted(range(CELLS), key=lambda c: max(y for _, y in node_spans[c]) - min(y for _, y in node_spans[c])):
-    ends = [y for _, y in node_spans[cell]]
-    choices = [min(ends) + 0.1 * step for step in range(int((max(ends) - min(ends)) / 0.1) + 1)]
-    hold_up_y[cell] = max(choices, key=lambda y: min([abs(y - other) for other in hold_up_y.values()] + [1e3]))
-    assert all(abs(hold_up_y[cell] - y) > 3.0 for c, y in hold_up_y.items() if c != cell), cell
-for cell, y in hold_up_y.items():
-    y_active = y - 0.7
-    (gate,), (source, drain), _ = hold_up.place(hold_up_x, y_active)
-    dx = drain.center().x
-    box('Metal1', dx - 0.13, y_active + 0.1, dx + 0.13, y + 0.15)
-    via(0, 1, dx, y, pad=0.0)
-    box('Metal2', dx - 0.15, y - 0.14, node_x[cell] + 0.15, y + 0.14)
-    box('Via2', node_x[cell] - 0.095, y - 0.095, node_x[cell] + 0.095, y + 0.095)
-
-    gx = gate_contact(gate, y_active - 0.18)
-    box('Metal1', gx - 0.13, y_active - 0.75, gx + 0.13, y_active - 0.2)
-    via(0, 2, gx, y_active - 0.75)
-
-    Device('ntap1', w='1u', l='1u').place(hold_vdda_x - 0.5, y_active - 0.35)
-    box('Metal1', hold_vdda_x, y_active + 0.02, source.right, y_active + 0.28)
-    via(0, 2, hold_vdda_x, y_active + 0.15)
-hold_low, hold_high = min(hold_up_y.values()) - 0.7, max(hold_up_y.values()) - 0.7
-box('Metal3', pdb_x - 0.15, hold_low - 0.9, pdb_x + 0.15, hold_high - 0.6)
-label('Metal3', 'PDB_A', pdb_x, hold_high - 0.9)
-box('Metal3', hold_vdda_x - 0.15, level_y['VDDA'] - 0.15, hold_vdda_x + 0.15, hold_high + 0.5)
-via(1, 2, hold_vdda_x, level_y['VDDA'], pad=0.0)
-level_x['VDDA'].append(hold_vdda_x)
-box('NWell', hold_vdda_x - 0.74, hold_low - 3.0, hold_up_x + hold_up.active.right + 0.6, hold_high + 3.0)
-
 # level shift beside the array, X at its lower end
-shift_x = hold_vdda_x - 5.0
+shift_x = node_x[-1] - 3.5
 shift = Device('rppd', w=um(SHIFT_W), l=um(SHIFT_L), b='0')
 shift_y = array_top - SHIFT_L - 1.0
 shift.place(shift_x, shift_y)

@@ -1,4 +1,4 @@
-.subckt ramp_cell VDDA VSS VBP VBPC SUM DUMP SW DW PD PDB_A units=16
+.subckt ramp_cell VDDA VBP VBPC SUM DUMP SW DW units=16
 * unit 0.39 uA, wl 8 um2 for about 1 % sigma, vdsat near 0.16 v
 * the kit draws one width for a device with m, so a cell of any size keeps an
 * error of 4 nm / w, which 2 um holds near 0.2 %
@@ -9,16 +9,9 @@ xcascode node_c VBPC node_s VDDA sg13_lv_pmos w=0.8u l=0.5u m={units}
 * 4 um per 16 units, vsg near 0.57 v at ss_cold
 xsum node_c SW SUM node_c sg13_lv_pmos w={max(0.5, units/4)*1u} l=0.13u
 xdump node_c DW DUMP node_c sg13_lv_pmos w={max(0.5, units/4)*1u} l=0.13u
-
-* power-down holds, off in run mode
-* about 80 pa into node_s at ff_hot, 0.02 % of a unit
-xnode_s_off node_s PDB_A VDDA VDDA sg13_lv_pmos w=0.3u l=1u
-* about 0.3 na out of node_c at ff_hot, 0.08 % of a unit; a longer nmos leaks
-* more here, since its threshold falls with length
-xnode_c_off node_c PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends
 
-.subckt ramp_fvf VDDA VSS SUM IOUT VBPF VBN VBNF VBNC VBNK VBNS GX G3 PD
+.subckt ramp_fvf VDDA VSS SUM IOUT VBPF VBN VBNF VBNC VBNK VBNS GX G3
 * ib 190 ua into m1 plus 10 ua for the level shift
 xib X VBPF VDDA VDDA sg13_lv_pmos w=16u l=1u m=20
 * w/l 300 for gm near 3.5 ms at 190 ua
@@ -46,44 +39,33 @@ xm5 node_5 G3 VSS VSS sg13_lv_nmos w=20u l=0.5u m=2
 xm5c node_5c VBNC node_5 VSS sg13_lv_nmos w=20u l=0.3u m=2
 * a second cascode near the summing node level, so node_5 sees what node_3 sees
 xm5cc IOUT VBNK node_5c VSS sg13_lv_nmos w=60u l=0.3u
-
-* power-down holds, two fingers of the cell's node_c hold each
-* node_5c has no hold and reaches the held node_5 through m5c; pulled to vss it
-* put all of vdda across m5cc, whose leakage raised the sleep current at ff_hot
-* from 1.50 to 2.61 ua
-xsum_off SUM PD VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xnode_1_off node_1 PD VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xnode_3_off node_3 PD VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xnode_5_off node_5 PD VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 .ends
 
-.subckt ramp_core VDDA VSS SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SW10 SW11 SW12 SW13 SW14 SW15 SW16 SW17 SW18 DW0 DW1 DW2 DW3 DW4 DW5 DW6 DW7 DW8 DW9 DW10 DW11 DW12 DW13 DW14 DW15 DW16 DW17 DW18 VBP VBPC VBPF VBN VBNF VBNC VBNK VBNS SUM IOUT GX G3 PD PDB_A
-xu0 VDDA VSS VBP VBPC SUM DUMP SW0 DW0 PD PDB_A ramp_cell units=16
-xu1 VDDA VSS VBP VBPC SUM DUMP SW1 DW1 PD PDB_A ramp_cell units=16
-xu2 VDDA VSS VBP VBPC SUM DUMP SW2 DW2 PD PDB_A ramp_cell units=16
-xu3 VDDA VSS VBP VBPC SUM DUMP SW3 DW3 PD PDB_A ramp_cell units=16
-xu4 VDDA VSS VBP VBPC SUM DUMP SW4 DW4 PD PDB_A ramp_cell units=16
-xu5 VDDA VSS VBP VBPC SUM DUMP SW5 DW5 PD PDB_A ramp_cell units=16
-xu6 VDDA VSS VBP VBPC SUM DUMP SW6 DW6 PD PDB_A ramp_cell units=16
-xu7 VDDA VSS VBP VBPC SUM DUMP SW7 DW7 PD PDB_A ramp_cell units=16
-xu8 VDDA VSS VBP VBPC SUM DUMP SW8 DW8 PD PDB_A ramp_cell units=16
-xu9 VDDA VSS VBP VBPC SUM DUMP SW9 DW9 PD PDB_A ramp_cell units=16
-xu10 VDDA VSS VBP VBPC SUM DUMP SW10 DW10 PD PDB_A ramp_cell units=16
-xu11 VDDA VSS VBP VBPC SUM DUMP SW11 DW11 PD PDB_A ramp_cell units=16
-xu12 VDDA VSS VBP VBPC SUM DUMP SW12 DW12 PD PDB_A ramp_cell units=16
-xu13 VDDA VSS VBP VBPC SUM DUMP SW13 DW13 PD PDB_A ramp_cell units=16
-xu14 VDDA VSS VBP VBPC SUM DUMP SW14 DW14 PD PDB_A ramp_cell units=16
-xb1 VDDA VSS VBP VBPC SUM DUMP SW15 DW15 PD PDB_A ramp_cell units=1
-xb2 VDDA VSS VBP VBPC SUM DUMP SW16 DW16 PD PDB_A ramp_cell units=2
-xb4 VDDA VSS VBP VBPC SUM DUMP SW17 DW17 PD PDB_A ramp_cell units=4
-xb8 VDDA VSS VBP VBPC SUM DUMP SW18 DW18 PD PDB_A ramp_cell units=8
+.subckt ramp_core VDDA VSS SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SW10 SW11 SW12 SW13 SW14 SW15 SW16 SW17 SW18 DW0 DW1 DW2 DW3 DW4 DW5 DW6 DW7 DW8 DW9 DW10 DW11 DW12 DW13 DW14 DW15 DW16 DW17 DW18 VBP VBPC VBPF VBN VBNF VBNC VBNK VBNS SUM IOUT GX G3
+xu0 VDDA VBP VBPC SUM DUMP SW0 DW0 ramp_cell units=16
+xu1 VDDA VBP VBPC SUM DUMP SW1 DW1 ramp_cell units=16
+xu2 VDDA VBP VBPC SUM DUMP SW2 DW2 ramp_cell units=16
+xu3 VDDA VBP VBPC SUM DUMP SW3 DW3 ramp_cell units=16
+xu4 VDDA VBP VBPC SUM DUMP SW4 DW4 ramp_cell units=16
+xu5 VDDA VBP VBPC SUM DUMP SW5 DW5 ramp_cell units=16
+xu6 VDDA VBP VBPC SUM DUMP SW6 DW6 ramp_cell units=16
+xu7 VDDA VBP VBPC SUM DUMP SW7 DW7 ramp_cell units=16
+xu8 VDDA VBP VBPC SUM DUMP SW8 DW8 ramp_cell units=16
+xu9 VDDA VBP VBPC SUM DUMP SW9 DW9 ramp_cell units=16
+xu10 VDDA VBP VBPC SUM DUMP SW10 DW10 ramp_cell units=16
+xu11 VDDA VBP VBPC SUM DUMP SW11 DW11 ramp_cell units=16
+xu12 VDDA VBP VBPC SUM DUMP SW12 DW12 ramp_cell units=16
+xu13 VDDA VBP VBPC SUM DUMP SW13 DW13 ramp_cell units=16
+xu14 VDDA VBP VBPC SUM DUMP SW14 DW14 ramp_cell units=16
+xb1 VDDA VBP VBPC SUM DUMP SW15 DW15 ramp_cell units=1
+xb2 VDDA VBP VBPC SUM DUMP SW16 DW16 ramp_cell units=2
+xb4 VDDA VBP VBPC SUM DUMP SW17 DW17 ramp_cell units=4
+xb8 VDDA VBP VBPC SUM DUMP SW18 DW18 ramp_cell units=8
 
 * dump held near the summing node level, so node_c stays put when a cell is
 * steered. With the dump at VSS a full-scale step moved every node_c by 20 mV
 * and kicked VBPC and VBP into a 35 ns tail.
 xdump_load DUMP DUMP VSS VSS sg13_lv_nmos w=16u l=2u
-* the diode alone leaves the dump to leakage in power-down
-xdump_off DUMP PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-xbuffer VDDA VSS SUM IOUT VBPF VBN VBNF VBNC VBNK VBNS GX G3 PD ramp_fvf
+xbuffer VDDA VSS SUM IOUT VBPF VBN VBNF VBNC VBNK VBNS GX G3 ramp_fvf
 .ends

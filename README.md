@@ -33,23 +33,53 @@ ramp_core (the unit array, the switch pairs and the follower) is drawn by layout
 
 ## Results
 
-The figures below are of the circuit before the reference and power-down change of commit a29ac82 (the IREF pin one diode up, and power-down paths for the stack midpoints of ramp_bias and ramp_output). The bring-up runs of that change, with `signoff sim` on each bench, are in doc/notes.rst (Reference, power-down paths and the model from block benches).
+Figures from `.ci/run` (`make check`) on a clean clone of commit b36a5e7, with an empty HOME, written into the table by `make datasheet`. That run ended SIGNOFF PASS for felspar_ramp and SIGNOFF PASS for ramp_core. The present tree has the same circuit and benches, with the model_start row added after that run. Every transistor bench simulates ramp_core from its capacitance-only extraction and ramp_bias, ramp_output and the drivers from their schematics with estimated wire loads. The corners are tt; ss_hot and ss_cold at 1.08 V, 85 C and -20 C with wcs passives; ff_hot at 1.32 V and 85 C with bcs passives. The segment rows take the worst of 30 fixed-seed mismatch samples and the model row the worst of 3, and the typical column gives the worst of the tt samples, as the datasheet does.
 
-Figures from `.ci/run` (`make check`) on a clean clone of commit 8ae8fba, with an empty HOME. That run ended SIGNOFF PASS for felspar_ramp and SIGNOFF PASS for ramp_core. Every transistor bench simulates ramp_core from its capacitance-only extraction and ramp_bias, ramp_output and the drivers from their schematics with estimated wire loads. The corners are tt; ss_hot and ss_cold at 1.08 V, 85 C and -20 C with wcs passives; ff_hot at 1.32 V and 85 C with bcs passives. The segment rows take the worst of 30 fixed-seed mismatch samples, the model row the worst of 3, at tt as at the other corners, and the datasheet's typical column takes the same statistic.
+<!-- generated results by meas/datasheet.py through make datasheet, from the sign-off run of commit b36a5e7 (build/signoff/felspar_ramp); do not edit -->
 
-<!-- generated results by make datasheet -->
+| parameter | limit | typical (tt) | worst | at | state | source |
+|---|---|---|---|---|---|---|
+| INL from the segment currents | at most 0.8 LSB | 0.423 LSB (worst of 30) | 0.525 LSB | ss_cold sample 26 | met | extracted core, schematic bias and output |
+| INL from the segment currents, stretch goal | at most 0.5 LSB | 0.423 LSB (worst of 30) | 0.525 LSB | ss_cold sample 26 | missed (stretch goal) | extracted core, schematic bias and output |
+| DNL from the segment currents | at most 0.5 LSB | 0.197 LSB (worst of 30) | 0.221 LSB | ss_cold sample 10 | met | extracted core, schematic bias and output |
+| summing-node input impedance at 10 MHz | at most 25 Ohm | 9.49 Ohm | 15.1 Ohm | ff_hot | met | extracted core, schematic bias and output |
+| phase margin, every local loop | at least 45 deg | 53.8 deg | 52.9 deg | ss_cold | met | extracted core, schematic bias and output |
+| full-scale step to 0.5 LSB, both directions | at most 40 ns | 31.6 ns | 38.5 ns | ss_hot | met | extracted core, schematic bias, output and drivers |
+| wake-up at mid-scale to 1 LSB | at most 300 ns | 212 ns | 241 ns | ff_hot | met | extracted core, schematic bias, output and drivers |
+| wake-up, stretch goal | at most 150 ns | 212 ns | 241 ns | ff_hot | missed (stretch goal) | extracted core, schematic bias, output and drivers |
+| VDDA current in power-down | at most 2 uA | 0.0675 uA | 1.5 uA | ff_hot | met | extracted core, schematic bias, output and drivers |
+| active power, full 20 MS/s ramp | at most 0.9 mW | 0.879 mW | 0.879 mW | tt | met | extracted core, schematic bias, output and drivers |
+| INL of the whole ramp | at most 0.8 LSB | 0.0717 LSB | 0.0717 LSB | tt | met | extracted core, schematic bias, output and drivers |
+| DNL of the whole ramp | at most 0.5 LSB | 0.0638 LSB | 0.127 LSB | ss_cold | met | extracted core, schematic bias, output and drivers |
+| model INL against the transistor ramp, worst difference | at most 0.2 LSB | 0.0732 LSB (worst of 3) | 0.0732 LSB | tt sample 1 | met | model |
+| logic testbench failures | at most 0 | 0 | 0 | no corner | met | RTL in Icarus |
+| unknown outputs after reset | at most 0 | 0 | 0 | no corner | met | RTL in Icarus |
+| setup slack, slow corner, 5 % derate | at least 0 ns | no tt run | 24.1 ns | slow Liberty corner | met | routed netlist, OpenSTA |
+| hold slack, fast corner, 5 % derate | at least 0 ns | no tt run | 0.272 ns | fast Liberty corner | met | routed netlist, OpenSTA |
+| router and antenna violations | at most 0 | 0 | 0 | no corner | met | routed netlist, OpenSTA |
+
+The design's own rows:
+
+| parameter | limit | typical (tt) | worst | at | state | source |
+|---|---|---|---|---|---|---|
+| VDDA current in power-down, VDDA 1.32 V, VDDD 1.08 V | at most 2 uA | no tt run | 1.5 uA | ff_hot vddd=1.08 | met | extracted core, schematic bias, output and drivers |
+| INL from the segment currents, VDDA 1.32 V, VDDD 1.08 V | at most 0.8 LSB | no tt run | 0.0701 LSB | ff_hot vddd=1.08 | met | extracted core, schematic bias and output |
+| DNL from the segment currents, VDDA 1.32 V, VDDD 1.08 V | at most 0.5 LSB | no tt run | 0.00202 LSB | ff_hot vddd=1.08 | met | extracted core, schematic bias and output |
+| INL from the segment currents, VDDA 1.08 V, VDDD 1.32 V | at most 0.8 LSB | no tt run | 0.0933 LSB | ss_cold vddd=1.32 | met | extracted core, schematic bias and output |
+| DNL from the segment currents, VDDA 1.08 V, VDDD 1.32 V | at most 0.5 LSB | no tt run | 0.00219 LSB | ss_cold vddd=1.32 | met | extracted core, schematic bias and output |
+| wake-up at code 128 after code 255 and 2 us of power-down, until the output stays within 1 LSB of its value 500 ns after the release | at most 300 ns | 202 ns | 248 ns | ss_hot | met | extracted core, schematic bias, output and drivers |
+| IREF pin voltage in run mode, fed from a PMOS cascode source on a 1.08 V rail | at most 0.7 V | 0.361 V | 0.426 V | ss_cold | met | extracted core, schematic bias, output and drivers |
+| model against a transistor ramp over codes 0 to 19, each level taken from its code 0, worst difference | at most 0.2 LSB | not measured | not measured | not measured | not measured | not run |
 
 <!-- end of generated results -->
 
-The logic, reset and flow rows simulate no corner; signoff files them under tt, and the flow times the routed logic at the kit's slow and fast Liberty corners itself. The stretch rows were missed: segment INL 0.5 LSB (6 of the 120 samples above it) and wake-up 150 ns. The project's own rows were met in the same run: the power-down current at ff_hot with VDDD at 1.08 V (1.48 uA), and the segment rows without mismatch with the supplies apart (INL 0.073 LSB and DNL 0.002 LSB at ff_hot with VDDD at 1.08 V; INL 0.095 LSB and DNL 0.002 LSB at ss_cold with VDDD at 1.32 V). signoff/ramp_core.toml signed off the drawn core in the same run with SIGNOFF PASS: DRC clean, LVS matched, 45,250 um2 drawn, and its planted layout fault caught by LVS. The three whole-circuit faults were caught: the level-shift bypass left out (stability row), the binary MSB line outside the reset (reset row) and the 1-unit line taken round the register (model row).
+The logic, reset and flow rows simulate no corner; signoff files them under tt, and the flow times the routed logic at the kit's slow and fast Liberty corners itself. The stretch rows were missed: segment INL 0.5 LSB (at ss_cold sample 26, 0.525 LSB) and wake-up 150 ns. signoff/ramp_core.toml signed off the drawn core in the same run with SIGNOFF PASS: DRC clean, LVS matched, 45,250 um2 drawn, and its planted layout fault caught by LVS. The three whole-circuit faults were caught: the level-shift bypass left out (stability row), the binary MSB line outside the reset (reset row) and the 1-unit line taken round the register (then the model row, now the model_start row, which caught it at 2.00 LSB in the CI run of 9d48a90).
 
-The segment figures differ from those of the earlier run of commit 65ffc39 (0.47 to 0.52 LSB INL worst) because the devices added for power-down moved ngspice's mismatch draws of the devices after them in the netlist; with those devices kept but conducting nothing, 16 samples at ss_cold rerun with `signoff sim` equalled the run's to four digits (doc/notes.rst, Mismatch draws after the power-down change).
+The active power of 0.879 mW at tt is the sum of the whole-ramp transient on VDDA and VDDD (the latch drivers, the clock tree and the logic's line buffers) and the decoder and register, which draw nothing in the cosimulation and are counted by OpenSTA on the routed netlist with the switching activity of the ramp's own stimulus, without wire parasitics (meas/logic_power.py). The datasheet gives the split.
 
-The active power of 0.876 mW at tt is the sum of three parts: 0.841 mW on VDDA and 0.0057 mW on VDDD from the whole-ramp transient (the latch drivers, the clock tree and the logic's line buffers), and 0.0288 mW for the decoder and register, which draw nothing in the cosimulation and are counted by OpenSTA on the routed netlist with the switching activity of the ramp's own stimulus, without wire parasitics (meas/logic_power.py).
+The segment rows use the nineteen cell currents into the held summing node and the output path's transfer at codes 0, 64, 128, 192 and 255, all from one DC sweep in one mismatch sample. The whole ramp is the complete circuit with its logic running in Icarus through ngspice's d_cosim, 13.5 us at 20 MS/s from 400 ns after power-down is released. At ss_hot and ss_cold its INL (0.305 and 0.414 LSB) is set by the wake-up's tail at the first codes, which the endpoint fit spreads over the ramp (doc/notes.rst, Ramp start at the slow corners).
 
-The segment rows use the nineteen cell currents into the held summing node and the output path's transfer at codes 0, 64, 128, 192 and 255, all from one DC sweep in one mismatch sample. In the same run the array alone reached 0.20 to 0.25 LSB INL worst of 30, and the output stage's bow at code 128 had a sigma of 0.12 to 0.14 LSB (`make linearity-budget`). The whole ramp is the complete circuit with its logic running in Icarus through ngspice's d_cosim, 13.5 us at 20 MS/s from 400 ns after power-down is released. The datasheet gives the same run's figures with their typical values, and the linearity of all 120 samples through the real-number model.
-
-That run took 2719 s of wall time and 237.9 CPU-minutes of user time on 8 cores (`time .ci/run` with an empty HOME), with two segments runs of four threads each beside it for about two minutes: 1460 s for the spec rows, 1213 s for the faults, and about a minute for ramp_core. A second CI run, of commit 45a27a6, which changes only documents after 8ae8fba, gave the same figures in every row and sample (values.csv identical), SIGNOFF PASS for both configurations, in 2904 s and 253.1 CPU-minutes with nothing else on the machine. CI misses its aims of 30 minutes and 150 CPU-minutes; that is listed in signoff/pending, and the attempts in doc/notes.rst.
+That run took 2655 s of wall time and 205.9 CPU-minutes of user time on 8 cores (`time .ci/run` with an empty HOME): 1390 s for the spec rows and 1222 s for the faults, where the LSB-line fault reran the model row's three whole ramps. That fault is now aimed at the model_start row, and the faults took 155 and 172 s in the CI runs of 9d48a90 and 668f449. The CI time of the present tree is in signoff/pending (ci_cpu_time).
 
 ## Sign-off
 
