@@ -832,14 +832,14 @@ The first 1.5 us of that ramp at ss_cold, rerun from its CI deck with the bias l
 
 KLU on the whole ramp
 ---------------------
-The ramp decks of the CI run of b36a5e7 at tt and ff_hot, rerun by ngspice in copies of their run folders with klu added to the option line, moved no sampled code by more than 0.00002 LSB, the INL and DNL of no code by more than 0.00003 LSB, and the supply powers not in the six digits printed. Each took 8.7 and 9.4 minutes beside six other runs, against 11.5 and 12.2 minutes in the CI run with eight. benches/ramp.sp now takes klu, and the model bench with it.
+The ramp decks of the CI run of b36a5e7 at tt and ff_hot, rerun by ngspice in copies of their run folders with klu added to the option line, moved no sampled code by more than 0.00002 LSB, the INL and DNL of no code by more than 0.00003 LSB, and the supply powers not in the six digits printed. Each took 8.7 and 9.4 minutes beside six other runs, against 11.5 and 12.2 minutes in the CI run with eight. benches/ramp.sp took klu in commit db936b0, and the model bench with it. It was taken out again with the power-down holds of the drawn core (below), so that the benches are those of the last CI run that passed, although a copy of the stopped deck without klu stopped in the same place.
 
 Power-down holds in the drawn core
 ----------------------------------
 
 The runs below were made with `signoff sim` on the extracted core, on the tree of commit b38d131 with this change applied. The figures given for before the change come from the same commands on a copy of b38d131, except for the wake-up times, which are those recorded for that commit and were not rerun.
 
-ramp_core takes PD (VDDD level) and PDB_A (VDDA level) as ports and holds its own nodes in power-down. In every cell a PMOS of 0.3/1 um gated by PDB_A pulls node_s to VDDA, and an NMOS of 0.3/0.13 um gated by PD pulls node_c to VSS. DUMP has one more such NMOS, and SUM, node_1, node_3 and node_5 have two fingers each. The NMOS holds are as short as the kit allows, because a longer sg13_lv_nmos leaks more at ff_hot as its threshold falls with length. A scratch operating point at ff and 85 C, with 0.35 V across a 0.3 um wide device and its gate at VSS, gave 0.26 nA at 0.13 um, 3.4 nA at 0.5 um and 3.8 nA at 1 um. In run mode the holds leak 77 pA into each node_s and 0.25 to 0.30 nA out of each node_c at ff_hot, at most 0.08 % of one unit (operating points at codes 0 and 255 of a copy of the deck of `signoff sim signoff/felspar_ramp.toml buffer --corner ff_hot`).
+This change was committed as 9d48a90 and taken out again in the next commit but one, for the reason given at the end of this section. In it ramp_core took PD (VDDD level) and PDB_A (VDDA level) as ports and held its own nodes in power-down. In every cell a PMOS of 0.3/1 um gated by PDB_A pulls node_s to VDDA, and an NMOS of 0.3/0.13 um gated by PD pulls node_c to VSS. DUMP has one more such NMOS, and SUM, node_1, node_3 and node_5 have two fingers each. The NMOS holds are as short as the kit allows, because a longer sg13_lv_nmos leaks more at ff_hot as its threshold falls with length. A scratch operating point at ff and 85 C, with 0.35 V across a 0.3 um wide device and its gate at VSS, gave 0.26 nA at 0.13 um, 3.4 nA at 0.5 um and 3.8 nA at 1 um. In run mode the holds leak 77 pA into each node_s and 0.25 to 0.30 nA out of each node_c at ff_hot, at most 0.08 % of one unit (operating points at codes 0 and 255 of a copy of the deck of `signoff sim signoff/felspar_ramp.toml buffer --corner ff_hot`).
 
 The node_c and dump holds are drawn in a column right of the switch ports, each with its own substrate tie, between a PD riser and a VSS riser. The node_s holds stand in an n-well column left of the node_s trunks, each strapped to its own trunk, and the level-shift resistor moved 7.7 um further left to make room. The follower holds are one block of eight fingers beside the level-shift sink, and its PD line runs on to the riser. The drawn area grew from 45,250 to 48,893 um2. `signoff run signoff/ramp_core.toml` ended SIGNOFF PASS, with core_zin at 15.15 Ohm and the planted layout fault caught by LVS.
 
@@ -868,3 +868,7 @@ The segment figures under mismatch moved with the draws. `signoff sim signoff/fe
 The segment rows with the new draws were run in full before the change was committed (`signoff sim signoff/felspar_ramp.toml segments --corner tt,ss_hot,ss_cold,ff_hot --samples 30 -j 8` on the tree of commit 9d48a90). The INL worst of 30 was 0.570, 0.511, 0.705 and 0.567 LSB at tt, ss_hot, ss_cold and ff_hot, each at sample 3, which is the one sample of each corner above the 0.5 LSB stretch goal. The DNL worst was 0.191, 0.169, 0.212 and 0.173 LSB, each at sample 1. Every sample met the 0.8 and 0.5 LSB rows, and the rows with the supplies apart were unchanged (INL 0.093 LSB at ss_cold, 0.071 LSB at ff_hot).
 
 In the CI run of commit 9d48a90 (.ci/run on a clean clone, with make model-linearity beside it) the whole ramp at tt stopped on "timestep too small" at 245.2 ns, at node ref_bias of the bench's reference source, while every other run met its row. Copies of its deck to 600 ns stopped at the same point with and without KLU. With 1 pF on ref_bias and on ref_cascode the copy ran on, but in the CI run of commit 668f449, which took those capacitors, the model row's ramp of tt sample 3 stopped at 243.6 ns in the same way. Copies of the ramp decks of that run, each with one option changed, passed or stopped from deck to deck: rshunt=1e12 stopped sample 2 at 241.8 ns, gmin=1e-11 stopped sample 2 and passed sample 3 and the tt ramp, and abstol=1e-11, reltol=1e-4, xtrtol=7 and tmax 1 ns each passed sample 2. A probe of sample 2 showed the stop where the wake pulse ends: wake fell from 1.18 to 0.21 V between 242 and 246 ns, and IREF dipped by 9 mV. With no option that holds on every deck, the holds, the capacitors and KLU were taken out again, so that the benches are those of the CI run of b36a5e7. The cause of the stops at the end of the wake pulse is not traced.
+
+CI with the model fault on a short row
+--------------------------------------
+.ci/run on a clean clone of commit e10f435, with an empty HOME and nothing else on the machine, ended SIGNOFF PASS for both configurations in 1993 s of wall time and 230.4 CPU-minutes: 1811 s for the spec rows and 131 s for the faults, where the LSB-line fault reran only the model_start row. Every run took about 30 % longer than the same decks in the run of b36a5e7 (whole ramps 15 to 16 minutes against 11.5 to 12.2, the 120 segments runs 2917 against 2321 CPU-seconds), which was not traced, so the wall time stays above 30 minutes.
