@@ -150,7 +150,7 @@ The plan was reviewed before any circuit existed, by hand calculation against th
    * - T6
      - power-down at every corner: X, GX, G3, SUM, node_1, node_3 and several stack midpoints were held only by off devices, and the wake row starts from the power-down operating point, as after an infinite sleep.
      - medium
-     - Every stack midpoint of ramp_bias and ramp_output has a pull to a rail in power-down, The nodes inside the drawn core have none yet: holds drawn for them made the whole ramps at tt stop on 'timestep too small' at the end of the wake pulse, so they were taken out again (listed in signoff/pending). A wake bench after code 255 and a 2 us gap stands beside the locked wake row.
+     - Every stack midpoint of ramp_bias and ramp_output has a pull to a rail in power-down. The nodes inside the drawn core have none yet: holds drawn for them made the whole ramps at tt stop on 'timestep too small' at the end of the wake pulse, so they were taken out again (listed in signoff/pending). A wake bench after code 255 and a 2 us gap stands beside the locked wake row.
      - wake_after_gap row at every corner; sleep and wake rows
    * - T7
      - ss_cold: two stacked diodes put IREF at 0.900 V, too high for a cascoded PMOS source on a 1.08 V rail.
